@@ -1,4 +1,4 @@
-CELLS := opamp integrator1 integrator2 strongarm ladder dac_driver bias
+CELLS := opamp opamp1 integrator1 integrator2 strongarm ladder dac_driver bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON ?= python3
@@ -16,7 +16,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	rm -f $@.tmp
 
 # the integrators' netlists carry the amplifier
-build/xschem/integrator1.spice build/xschem/integrator2.spice: xschem/opamp.sch xschem/opamp.sym
+build/xschem/integrator1.spice: xschem/opamp1.sch xschem/opamp1.sym
+build/xschem/integrator2.spice: xschem/opamp.sch xschem/opamp.sym
 
 test: all
 	$(PYTHON) -m pytest -q

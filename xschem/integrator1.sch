@@ -12,7 +12,7 @@ C {devices/ipin.sym} -600 -280 0 0 {name=p5 lab=vcm}
 C {devices/ipin.sym} -600 -250 0 0 {name=p6 lab=vrefn}
 C {devices/opin.sym} -600 -220 0 0 {name=p7 lab=out}
 C {devices/ipin.sym} -600 -190 0 0 {name=p8 lab=ibias}
-C {opamp.sym} 0 0 0 0 {name=x1}
+C {opamp1.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -60 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -60 -10 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -60 10 0 0 {name=l3 sig_type=std_logic lab=vcm}
