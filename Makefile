@@ -29,4 +29,4 @@ sim: all
 coefficients:
 	$(PYTHON) model/coefficients.py --out doc/coefficients.rst
 
-include mk/rtl.mk
+include $(sort $(wildcard mk/*.mk))
