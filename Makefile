@@ -1,17 +1,29 @@
 CELLS := opamp opamp1 integrator1 integrator2 strongarm ladder dac_driver bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory'
-PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# kit and python packages for a fresh shell
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlists test sim coefficients
-all: netlists
+all: netlists $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
 # xschem comments out its top-level .subckt; the levels above include these files, so restore it
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) -o $(@D) -N $*.spice.tmp $< >/dev/null
+	$(XSCHEM) -o $(@D) -N $*.spice.tmp $<
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@.tmp > $@
 	rm -f $@.tmp
 
@@ -19,14 +31,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 build/xschem/integrator1.spice: xschem/opamp1.sch xschem/opamp1.sym
 build/xschem/integrator2.spice: xschem/opamp.sch xschem/opamp.sym
 
+# every configuration runs, and any failed one fails the target
 test: all
 	$(PYTHON) -m pytest -q
-	signoff run signoff/adc.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 sim: all
 	signoff sim signoff/adc.toml sine --corner tt
 
-coefficients:
+coefficients: $(VENV)/installed
 	$(PYTHON) model/coefficients.py --out doc/coefficients.rst
 
 include $(sort $(wildcard mk/*.mk))

@@ -32,8 +32,8 @@ def run(x, a1, a2, a1_nominal=None):
     return k1, k2
 
 
-def sine(amplitude_dbfs, count, cycles):
-    """Input rows in code units, one row for each amplitude."""
+def sine(amplitude_dbfs, count, cycles, length=None):
+    """Input rows in code units, one row for each amplitude, cycles in every count samples."""
     amplitude = FULL_SCALE * 10 ** (np.atleast_1d(amplitude_dbfs) / 20)
-    phase = 2 * np.pi * cycles * np.arange(count) / count
+    phase = 2 * np.pi * cycles * np.arange(count if length is None else length) / count
     return 1.5 + amplitude[:, None] * np.sin(phase)[None, :]

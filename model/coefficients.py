@@ -2,7 +2,8 @@
 
 A design calculation, not a sign-off figure: it runs the discrete-time equivalent at the
 typical R C product and at the R C extremes of ss_hot and ff_cold, finds the peak SQNR
-over amplitude for a grid of nominals, and writes the table for the chosen pair.
+over amplitude at three fixed tones for a grid of nominals, takes the lowest of the three
+peaks, and writes the table for the chosen pair.
 """
 
 import argparse
@@ -26,7 +27,10 @@ UGB_LOSS = 0.02
 
 PERIOD = 1 / 6.144e6
 COUNT = 8192
-CYCLES = 21
+SETTLE = 64
+
+# tones near 16, 48 and 63 kHz; the third harmonic of the last falls in the top bin of the band
+CYCLES = (21, 63, 85)
 AMPLITUDES_DBFS = np.arange(-12.0, 0.01, 0.5)
 
 
@@ -35,13 +39,20 @@ def rc_factor(corner):
 
 
 def peak_sqnr(a1_nominal, a2_nominal, corner):
+    """Lowest over the tones of the peak SQNR over amplitude, with the amplitude of that peak.
+
+    The sine repeats every COUNT samples, so the last COUNT combined codes after SETTLE
+    samples form a coherent record.
+    """
     scale = (1 - UGB_LOSS) / rc_factor(corner)
     a1, a2 = a1_nominal * scale, a2_nominal * scale
-    x = sine(AMPLITUDES_DBFS, COUNT, CYCLES)
+    x = np.vstack([sine(AMPLITUDES_DBFS, COUNT, cycles, SETTLE + COUNT + 1) for cycles in CYCLES])
     k1, k2 = run(x, a1, a2, a1_nominal=a1_nominal)
-    figures = [sndr_db(combine(k1[row], k2[row])[16:]) for row in range(len(x))]
-    best = int(np.argmax(figures))
-    return figures[best], AMPLITUDES_DBFS[best]
+    figures = np.array([sndr_db(combine(k1[row], k2[row])[-COUNT:]) for row in range(len(x))])
+    figures = figures.reshape(len(CYCLES), len(AMPLITUDES_DBFS))
+    tone = int(np.argmin(figures.max(axis=1)))
+    best = int(np.argmax(figures[tone]))
+    return figures[tone, best], AMPLITUDES_DBFS[best]
 
 
 def resistor_kohm(loop_gain, capacitor_pf, step_v):
@@ -54,7 +65,7 @@ def capacitor_pf(loop_gain, resistor_kohm, step_v):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--a1", type=float, nargs="+", default=[1.02, 1.04, 1.06, 1.08])
+    parser.add_argument("--a1", type=float, nargs="+", default=[1.00, 1.01, 1.02, 1.03, 1.04, 1.05, 1.06])
     parser.add_argument("--a2", type=float, nargs="+", default=[1.1, 1.2, 1.3])
     parser.add_argument("--out", type=Path, help="write the table as reStructuredText")
     args = parser.parse_args()
@@ -88,9 +99,13 @@ def write_table(path, rows, best, rd1, c2, corners):
         "Loop-gain nominals",
         "==================",
         "",
-        "Peak SQNR over amplitude (-12 to 0 dBFS in 0.5 dB steps) of the ideal discrete-time cascade,",
-        f"{COUNT} samples with a Hann window, band 192 kHz. This is a design calculation on the",
-        "discrete-time equivalent, not a sign-off figure.",
+        "Peak SQNR over amplitude (-12 to 0 dBFS in 0.5 dB steps) of the ideal discrete-time cascade",
+        "with the plain combiner, band 192 kHz, taken as the lowest of the peaks at three tones of",
+        f"{', '.join(str(c) for c in CYCLES)} cycles in {COUNT} samples "
+        f"({', '.join(f'{c / COUNT / PERIOD / 1e3:.2f}' for c in CYCLES)} kHz).",
+        f"Each record is coherent: {SETTLE} settling samples are run and dropped before the {COUNT} that",
+        "are measured with a periodic Hann window. This is a design calculation on the discrete-time",
+        "equivalent, not a sign-off figure.",
         f"The R C factors against tt come from the bench rc_spread on the schematic ({factors}),",
         f"and both loop gains lose {UGB_LOSS:.0%} to finite amplifier bandwidth at every corner.",
         "The a1 column is the value set by R and C alone.",

@@ -41,6 +41,33 @@ def test_white_noise_in_band():
     assert np.mean(figures) == pytest.approx(expected, abs=0.3)
 
 
+def noisy_tone(sndr, offset=0.0, count=65536, seed=5):
+    """A 48 kHz tone with white noise of the given in-band ratio, offset bins off coherence."""
+    frequency = coherent_frequency(48e3, count) + offset * FS / count
+    sigma = np.sqrt(0.5 / 10 ** (sndr / 10) * (FS / 2) / BAND)
+    noise = np.random.default_rng(seed).normal(0, sigma, count)
+    return np.sin(2 * np.pi * frequency * np.arange(count) / FS + 0.3) + noise
+
+
+def test_known_answer_above_70_db():
+    assert sndr_db(noisy_tone(75.0)) == pytest.approx(75.0, abs=0.5)
+
+
+def test_clean_full_scale_record_is_not_capped_by_the_window():
+    # a coherent quantised sine, 12 bits: 6.02 N + 1.76 + 10 log10(16) = 86.0 dB in 192 kHz
+    count = 16384
+    frequency = coherent_frequency(16e3, count)
+    codes = np.round(2047 * np.sin(2 * np.pi * frequency * np.arange(count) / FS + 0.1))
+    assert sndr_db(codes) == pytest.approx(86.0, abs=1.5)
+
+
+def test_record_that_is_not_coherent_fails():
+    with pytest.raises(ValueError, match="coherent"):
+        sndr_db(noisy_tone(75.0, offset=0.37))
+    with pytest.raises(ValueError, match="coherent"):
+        sndr_db(noisy_tone(75.0, offset=-0.05))
+
+
 def test_garbled_input_fails():
     codes = tone(coherent_frequency(30e3, COUNT))
     codes[100] = np.inf
@@ -50,10 +77,13 @@ def test_garbled_input_fails():
         sndr_db(codes[:32])
 
 
-def synthetic_bitstream(dbfs=-3.0):
-    """Codes of the ideal cascade with a1 = a2 = 1, whose output error is (1 - z^-1)^2 e2."""
-    frequency = coherent_frequency(40e3, COUNT + 2)
-    x = 1.5 + FULL_SCALE * 10 ** (dbfs / 20) * np.sin(2 * np.pi * frequency * np.arange(COUNT + 2) / FS)
+def synthetic_bitstream(dbfs=-3.0, settle=16):
+    """Codes of the ideal cascade with a1 = a2 = 1, whose output error is (1 - z^-1)^2 e2.
+
+    The sine repeats every COUNT samples, so the last COUNT combined codes are coherent.
+    """
+    frequency = coherent_frequency(40e3, COUNT)
+    x = 1.5 + FULL_SCALE * 10 ** (dbfs / 20) * np.sin(2 * np.pi * frequency * np.arange(COUNT + settle + 1) / FS)
     k1, k2 = run(x, 1.0, 1.0)
     return k1[0], k2[0], FULL_SCALE * 10 ** (dbfs / 20)
 
@@ -65,13 +95,13 @@ def known_sqnr_db(amplitude, oversampling=16):
 
 def test_combined_bitstream_reaches_the_known_sqnr():
     k1, k2, amplitude = synthetic_bitstream()
-    assert sndr_db(combine(k1, k2)[1:]) == pytest.approx(known_sqnr_db(amplitude), abs=1.5)
+    assert sndr_db(combine(k1, k2)[-COUNT:]) == pytest.approx(known_sqnr_db(amplitude), abs=1.5)
 
 
 def test_combiner_with_reversed_sign_fails_the_known_sqnr():
     k1, k2, amplitude = synthetic_bitstream()
     reversed_sign = k1[:-1] + k2[1:] - k2[:-1]
-    assert sndr_db(reversed_sign[1:]) < known_sqnr_db(amplitude) - 10
+    assert sndr_db(reversed_sign[-COUNT:]) < known_sqnr_db(amplitude) - 10
 
 
 def test_combiner_delays():

@@ -33,24 +33,24 @@ C {devices/lab_pin.sym} -620 300 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {80 k, W 1 um} -560 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 300 0 0 {name=RX
 W=1
-L=885.5
+L=892.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -400 270 0 1 {name=l10 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} -400 330 0 1 {name=l11 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -420 300 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {288 k} -360 280 0 0 0.2 0.2 {}
+T {290 k, 4 ra / (g a1)} -360 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 300 0 0 {name=RB
 W=1
-L=1024.1
+L=1014.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -200 270 0 1 {name=l13 sig_type=std_logic lab=dacc}
 C {devices/lab_pin.sym} -200 330 0 1 {name=l14 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} -220 300 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {333 k} -160 280 0 0 0.2 0.2 {}
+T {330 k, 2 ra / (1 - a1/2)} -160 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RD2
 W=1
 L=491.4
@@ -63,14 +63,14 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {160 k} 40 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=ROFF
 W=1
-L=3785.8
+L=3825.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 270 0 1 {name=l19 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l20 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {1.23 M} 240 280 0 0 0.2 0.2 {}
+T {1.24 M} 240 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 1 {name=l22 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l23 sig_type=std_logic lab=vg}
