@@ -13,6 +13,8 @@ PERIOD = 1 / 6.144e6
 CLOCK = PERIOD / 4
 RAMP = 1e-6
 RESET_RELEASE = 1.8e-6
+# sample periods from reset release to the first valid code (RECOVERY in rtl/adc_logic.sv)
+FIRST_CODE = 4
 IMAGE = ROOT / "build/rtl/adc_logic_cosim.vvp"
 LEVELS = ("quantizer.spice", "modulator.spice", "adc.spice")
 
@@ -129,6 +131,18 @@ def simulate(folder, text, minutes=20):
     return float(cpu[1])
 
 
+def statistics(folder):
+    """ngspice's transient iteration and time-point counts of a finished run."""
+    log = (folder / "ngspice.log").read_text()
+    counts = {}
+    for name in ("iterations", "timepoints"):
+        found = re.search(rf"Transient {name}\s*=\s*(\d+)", log)
+        if not found:
+            raise RunFailed(f"ngspice reported no transient {name} in {folder}")
+        counts[name] = int(found[1])
+    return counts
+
+
 def table(path, names):
     """Columns of a wrdata file (time first, then one column for each vector asked for), by the names given."""
     if not path.is_file():
@@ -166,6 +180,20 @@ def codes(folder, vdd):
     if len(periods) and np.max(np.abs(periods - PERIOD)) > 1e-9:
         raise RunFailed(f"codes arrive {periods.min():.4e} to {periods.max():.4e} s apart in {folder}, not once a period")
     return np.array(result, dtype=float), time[rising[:len(result)]]
+
+
+def recovery(time, values, centre, half_width, start):
+    """First time from start on after which values stay within centre +/- half_width."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    after = time >= start
+    if after.sum() < 2 or not np.all(np.isfinite(values[after])):
+        raise RunFailed(f"no usable trace after {start:g} s")
+    outside = np.flatnonzero(after & (np.abs(values - centre) > half_width))
+    if not len(outside):
+        return float(start)
+    if outside[-1] == len(time) - 1:
+        raise RunFailed(f"the trace is still outside {centre:g} +/- {half_width:g} at its end")
+    return float(time[outside[-1] + 1])
 
 
 def power_mw(folder, start, stop):

@@ -11,15 +11,21 @@ from measure import sinc2  # noqa: E402
 HALF_SCALE = 0.2
 SAMPLES = sinc2.SETTLE + sinc2.COUNT + 2
 
+# v2 counts as back in range once it stays within vcm +/- 0.3 V, which holds the stage-2
+# swing at full scale (about 0.2 Vpp) with room to spare
+V2_RANGE = 0.3
+V2 = "v(xadc.xmod.v2)"
+
 
 def main():
     where = converter.corner()
-    stop = converter.RESET_RELEASE + (SAMPLES + 1) * converter.PERIOD
-    errors, powers, cpu = [], [], []
+    stop = converter.RESET_RELEASE + (converter.FIRST_CODE + SAMPLES + 1) * converter.PERIOD
+    errors, powers, cpu, recoveries, margins = [], [], [], [], []
     for name, offset in (("plus", HALF_SCALE), ("minus", -HALF_SCALE)):
         vin = where["vcm"] + offset
         folder = where["folder"] / name
-        text = converter.deck(where, f"pwl(0 0 {converter.RAMP:g} {vin:g})", stop, title=f"whole converter at {name} half scale")
+        text = converter.deck(where, f"pwl(0 0 {converter.RAMP:g} {vin:g})", stop, saved=(V2,),
+                              title=f"whole converter at {name} half scale")
         cpu.append(converter.simulate(folder, text))
         codes, times = converter.codes(folder, where["vdd"])
         if len(codes) < sinc2.SETTLE + sinc2.COUNT:
@@ -28,11 +34,23 @@ def main():
         errors.append(sinc2.error_pct(codes, vin, where["vcm"]))
         window = times[sinc2.SETTLE], times[sinc2.SETTLE + sinc2.COUNT - 1]
         powers.append(converter.power_mw(folder, *window))
+
+        # the first averaged code uses k2 of its own sample and of the one before, taken
+        # T/4 and 5T/4 before the code is valid
+        trace = converter.table(folder / f"{converter.file_name(V2)}.txt", ["v2"])
+        back = converter.recovery(trace["time"], trace["v2"], where["vcm"], V2_RANGE, converter.RESET_RELEASE)
+        first_sample = times[sinc2.SETTLE] - 1.25 * converter.PERIOD
+        recoveries.append(back - converter.RESET_RELEASE)
+        margins.append((first_sample - back) / converter.PERIOD)
         print(f"average_{name} = {sinc2.average(codes):.5f}")
         print(f"error_{name}_pct = {errors[-1]:.4f}")
         print(f"cpu_{name}_s = {cpu[-1]:.1f}")
+        for count, value in converter.statistics(folder).items():
+            print(f"{count}_{name} = {value}")
     print(f"error_pct = {abs(sinc2.worst(errors)):.4f}")
     print(f"power_mw = {max(powers):.4f}")
+    print(f"v2_recovery_us = {1e6 * max(recoveries):.3f}")
+    print(f"v2_margin_samples = {min(margins):.2f}")
 
 
 if __name__ == "__main__":

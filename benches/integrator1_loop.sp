@@ -30,7 +30,7 @@ iport 0 dac1s dc 0 ac 0
 xint2 vdd 0 out1 vin dac1cs dac2s vcm vrefn2s out2 ib2 integrator2
 * quantizers on their ladder taps, clock held in reset
 vclock clk0 0 0
-xladder vrefp vrefn t9 t11 t12 t13 t15 ladder
+xladder vrefp vrefn 0 t9 t11 t12 t13 t15 ladder
 xquant1 vdd 0 clk0 out1 t9 t12 t15 k1lo k1mid k1hi quantizer
 xquant2 vdd 0 clk0 out2 t11 t12 t13 k2lo k2mid k2hi quantizer
 
@@ -82,28 +82,7 @@ let gdb = db(gain)
 let gph = 180 / pi * cph(gain)
 let f = real(frequency)
 
-* last falling 0 dB crossing, searched from the high end, since the loop also
-* crosses near 400 Hz
-let k = length(gdb) - 1
-let hit = 0
-while k > 0
-  if gdb[k - 1] >= 0
-    if gdb[k] < 0
-      let hit = k
-      break
-    end
-  end
-  let k = k - 1
-end
-if hit > 0
-  let x = gdb[hit - 1] / (gdb[hit - 1] - gdb[hit])
-  let fc = f[hit - 1] * (f[hit] / f[hit - 1]) ^ x
-  let phc = gph[hit - 1] + x * (gph[hit] - gph[hit - 1])
-  let phw = phc - 360 * ceil(phc / 360)
-  let ugb_mhz = fc / 1e6
-  let pm_deg = 180 + phw
-  print ugb_mhz pm_deg
-end
+source $ROOT/benches/crossing.ngs
 
 alter @iport[acmag] = 0
 alter @vsig[acmag] = 1

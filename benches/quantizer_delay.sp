@@ -10,7 +10,7 @@ vrn vrefn_src 0 {vrefn}
 rrp vrefp_src vrefp 10
 rrn vrefn_src vrefn 10
 
-xlad vrefp vrefn t9 t11 t12 t13 t15 ladder
+xlad vrefp vrefn 0 t9 t11 t12 t13 t15 ladder
 
 * sample clock through a kit buffer, edge at t0 + n tper
 vclk clk_src 0 pulse(0 {vdd} {t0-0.5n} 1n 1n {tper/2-1n} {tper})

@@ -42,8 +42,8 @@ def main():
     where = converter.corner()
     frequency = coherent_frequency(40e3, args.count, 1 / converter.PERIOD)
     amplitude = 0.4 * 10 ** (args.dbfs / 20)
-    start = converter.RESET_RELEASE + (SETTLE + 3) * converter.PERIOD
-    stop = converter.RESET_RELEASE + (SETTLE + args.count + 8) * converter.PERIOD
+    start = converter.RESET_RELEASE + (converter.FIRST_CODE + SETTLE + 3) * converter.PERIOD
+    stop = converter.RESET_RELEASE + (converter.FIRST_CODE + SETTLE + args.count + 8) * converter.PERIOD
     source = f"sin({where['vcm']:g} {amplitude:g} {frequency:g} {start:g} 0)"
     folder = where["folder"] / "sine"
     cpu = converter.simulate(folder, converter.deck(where, source, stop, title="whole converter with a sine"), minutes=120)

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, each working
 concrete cases through it by hand. A second review of the plan added one case on the start-up
-bench. The table keeps each failing case, its severity, the fix and the test or run that covers
+bench. Rows 12 to 20 come from a review of the landed first circuit, by reading its netlists and
+by runs on it. The table keeps each failing case, its severity, the fix and the test or run that covers
 it now. A run named here is a bench of ``signoff/adc.toml`` or a test under ``tests/``; where the
 covering run does not exist yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -95,3 +96,79 @@ covering run does not exist yet, the row says so and the item stands in ``signof
        twice the 10 uA design current, and otherwise prints the full run length as settle_us.
        The whole-converter transients start from the same supply ramp with every node at 0 V.
      - bench startup at every corner; bench dc, which starts from a supply ramp.
+   * - 12
+     - Thirty seeds at tt_mm with the shared amplifier as a follower: offset sigma 4.8 mV (pair
+       3.9, load 1.8 and class-AB sources 1.0 mV at the input). The converter input sees it 2.15
+       times, so the worst of 30 is 2.3 to 3.5 %FS.
+     - breaks dc_code_mismatch
+     - Integrator 1 has its own amplifier, opamp1: pair 320/0.5 um in 40 fingers, load
+       144/1.5 um, 6 um long class-AB sources, 118 uA in the pair, Miller capacitor 4.6 pF and a
+       1.4 kOhm nulling resistor. Integrator 2 keeps opamp, whose offset cancels at DC.
+     - bench mismatch, 30 samples on the extracted integrator1 (offset sigma 0.86 mV, worst
+       static_error_pct 0.68 %FS); loop rows of integrator1 at every corner, extracted. The row
+       dc_code_mismatch waits for the model.
+   * - 13
+     - StrongARM kickback at each reset edge of the clock: v1 steps about 77 mV and the virtual
+       ground of integrator 1 +70/-45 mV. A part that depends on the decision would be an
+       unshaped stage-1 error.
+     - watch
+     - Measured, not changed. The charge into C1 that depends on the decision is 0.0003 % of a
+       full-scale sample charge at tt and 0.0002 % at ss_hot, against a trigger of 0.05 %. The
+       earlier figure of about 1 fC a sample was a rounding effect of the measurement.
+     - row kickback_code (bench kickback) at every corner.
+   * - 14
+     - The estimated wire loads CWG and CWO of integrator1 would stay in a drawn block, and LVS
+       refuses ideal elements.
+     - blocks the layout
+     - Removed from integrator1. Extraction gives the wiring (about 1.9 pF in all); integrator2
+       keeps its estimates.
+     - lvs and pex of ``signoff/integrator1.toml``; loop rows of integrator1 on the extracted
+       netlist.
+   * - 15
+     - The ladder's resistor bodies sit on vrefn because the cell has no vss port, so a drawing
+       could not match it.
+     - minor
+     - The ladder has a vss port, and its bodies and tap wire estimates sit on it.
+     - quantizer_settle and dc_code at every corner.
+   * - 16
+     - Each loop deck carried its own copy of the crossing search, and no case with two crossings
+       and a known answer tested it.
+     - minor
+     - One control script, ``benches/crossing.ngs``, that every loop deck sources, and a computed
+       loop gain with crossings at 5.9 Hz and 12 MHz whose phase margin is worked out by hand.
+     - row loop_crossing; ugb and pm rows of both integrators and ugb_integrator1_drawn.
+   * - 17
+     - The swing deck wrote its own sources and released reset at 2.5 us against 1.8 us in the
+       command benches.
+     - minor
+     - The swing bench builds its deck with the command benches' code.
+     - row swing_integrator2 at every corner.
+   * - 18
+     - A clean clone with an empty environment: ``make`` stopped at 'Error 10' because
+       xschem/xschemrc reads $PDK and the Makefile hid xschem's message, and ``make test`` needed
+       Python packages that only the CI script installed. The CPU times in the README did not
+       reproduce.
+     - minor
+     - The Makefile sets PDK (sky130A) and PDK_ROOT where the shell has none, shows xschem's
+       messages and installs the Python packages into build/venv. The README gives two commands
+       and quotes ngspice's iteration and time-point counts beside a CPU time, with the run.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - 19
+     - The FFT SNDR dropped 16 samples from a coherent record and used a symmetric Hann window,
+       so a clean full-scale tone read 60.1 dB and every record above about 57 dB read low. a1 had
+       been chosen with it on one tone.
+     - moves the choice of a1
+     - Periodic Hann window on coherent records, and a record whose tone leakage would reach
+       20 dB below the in-band noise is refused. a1 re-chosen at 1.03 on three tones (21, 63 and
+       85 cycles in 8192 samples) at both R C extremes: 51.1 dB worst with the plain combiner.
+     - ``tests/test_sndr.py`` (a 75 dB case within 0.5 dB, a quantised tone at 86 dB, records
+       0.37 and 0.05 bins off coherence that must fail); ``doc/coefficients.rst`` (design
+       calculation).
+   * - 20
+     - After reset release at tt, integrator 2 stayed on its upper rail until about 3.2 us and
+       was back in range near 4.5 us, about 1.45 samples before the first sample that feeds the
+       averaged codes. The loop is stopped in reset, so both integrators rail.
+     - can break dc_code
+     - The logic holds code_valid for the modulator's recovery: the first valid code comes
+       four samples after reset release instead of one.
+     - row v2_recovery (bench dc, at least two samples of margin) at every corner.

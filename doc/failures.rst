@@ -47,6 +47,26 @@ Stale amplifier copy in the integrator netlists
    capacitor (169 MHz and -27 degrees at tt). The integrator netlists now depend on the
    amplifier's schematic and symbol.
 
+Input offset of 4.8 mV in the shared amplifier
+   Thirty seeds at tt_mm gave an offset sigma of 4.8 mV, from the 8/0.5 pair, the lvt mirror
+   load and the class-AB bias sources, which the converter input sees 2.15 times. Integrator 1
+   now has its own amplifier, opamp1, with a 320/0.5 pair, a 144/1.5 load and 6 um long bias
+   sources, which gives 0.86 mV on the extracted layout (bench mismatch, 30 samples).
+
+Phase margin lost to the long mirror load
+   With a nulling resistor of one or two squares, opamp1's phase margin at ff_cold fell to 32 to
+   47 degrees, set by the pole of the long load. About 1.4 kOhm puts the zero below the crossing
+   and gives 73 to 84 degrees.
+
+Offset read through the ports with vrefn at 0.3 V
+   The mismatch bench first held the vrefn port at its rail, so 1.5 uA flowed through Rd1 and the
+   offset read -3.3 mV, set by the exact value of Rd1. With vrefn at vcm only about twice the
+   offset stands across Rd1.
+
+Tight tolerances broke the operating point
+   With reltol = 1e-6 and abstol = 1e-15 the integrators' operating point failed both gmin and
+   source stepping. The default tolerances converge, and the bench fails on a stepping failure.
+
 Bias
 ----
 
@@ -88,6 +108,16 @@ No model bin for an lvt finger
    A 7 um nfet_01v8_lvt in 4 fingers (1.75 um each) has no BSIM bin and stops ngspice. Finger
    widths are chosen from the binned ones.
 
+Comparator trip point taken from a late glitch
+   A measure at the last falling edge of q caught a glitch after the decision. The mismatch bench
+   samples the decisions at fixed instants, and its coarse and fine ramps are separate decks whose
+   tap levels must agree.
+
+Comparator threshold that depends on its recent decisions
+   Near its threshold the StrongARM dithers over up to 8 mV, and slow and fast ramps trip up to
+   8 mV apart. The mismatch bench takes the input at which half the decisions are high, over a
+   fine window of +/- 12 mV, and fails a run with more than two unresolved decisions.
+
 Conversion logic
 ----------------
 
@@ -124,3 +154,33 @@ Swing window inside the start-up
 Testbench end of run
    The testbench reported false failures in the uncoded period after the last code. It now ends
    just before that period.
+
+Layout of integrator 1
+----------------------
+
+Generated units dropped
+   Magic refuses a new instance that lands on an identical copy, so the second unit of the pair
+   vanished. Every unit is generated at its own place, its contacts are read from its cell, and
+   it is then moved.
+
+Vias between resistor contacts
+   With an even unit count the unit centres sit on half pitches, and integer division put every
+   via between two contacts. The centres are now computed as (2i - n + 1) pitch / 2.
+
+Guard-ring corners
+   The generator's metal1 ring on both the top and the left sides overlaps the contacts at the
+   corners (ct.2, m1.1). Only the left and right sides carry metal1.
+
+Metal3 spacing
+   Two stubs 0.65 um apart, and a riser next to a via pad one track away, failed met3.2. Stubs are
+   at least 0.7 um apart, with 0.75 um of vertical clearance.
+
+Ring through the compensation resistor
+   A group ring closed flush with its last unit cut through the implant of RZ. The ring clears
+   the last unit by the same margin as the first.
+
+Wiring capacitance of the drawn amplifier
+   The extracted integrator1 loses about 5 MHz of loop UGB against its schematic at every corner
+   (59.6 against 65.0 MHz at tt, bench integrator1_loop); with every parasitic capacitor removed
+   it gives 65.8 MHz, so the loss is wiring, mostly on gn and nd. The schematic was sized with
+   that margin, and the extracted rows hold at every corner.

@@ -49,8 +49,11 @@ module adc_logic (
     assign k2_now = count_ones(q2);
 
     // code registers at T/8
+    // The loop is stopped in reset, which leaves both integrators on a rail. code_valid
+    // waits RECOVERY samples after release, so the first valid code follows the overload.
+    localparam logic [2:0] RECOVERY = 3'd5;
     logic [1:0] k1, k2, k1_last, k2_last;
-    logic       fresh, full;
+    logic [2:0] loaded;
 
     always_ff @(negedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
@@ -58,15 +61,13 @@ module adc_logic (
             k2      <= 2'd0;
             k1_last <= 2'd0;
             k2_last <= 2'd0;
-            fresh   <= 1'b0;
-            full    <= 1'b0;
+            loaded  <= 3'd0;
         end else if (phase == 2'd0) begin
             k1      <= k1_now;
             k2      <= k2_now;
             k1_last <= k1;
             k2_last <= k2;
-            fresh   <= 1'b1;
-            full    <= fresh;
+            if (loaded != RECOVERY) loaded <= loaded + 3'd1;
         end
     end
 
@@ -136,7 +137,7 @@ module adc_logic (
             code_valid <= 1'b0;
         end else if (phase == 2'd0) begin
             code       <= {3'b000, k1_last} - {3'b000, k2} + {3'b000, k2_last};
-            code_valid <= full;
+            code_valid <= loaded == RECOVERY;
         end else begin
             code_valid <= 1'b0;
         end

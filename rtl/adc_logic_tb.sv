@@ -7,6 +7,7 @@ module adc_logic_tb;
     localparam int DECISION = 12000;        // comparator and buffer delay after sample_clk
     localparam int ROUNDS = 2;
     localparam int CODES = 16 * ROUNDS + 1;
+    localparam int FIRST_VALID = 4;         // period of the first valid code after reset
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -71,7 +72,7 @@ module adc_logic_tb;
             failures += check(edges1 == expected_edges(k1_code[period]), $sformatf("pwm1 edge count %0d in period %0d", edges1, period));
             failures += check(edges1_n == expected_edges(k1_code[period]), $sformatf("pwm1_n edge count %0d in period %0d", edges1_n, period));
             failures += check(edges2 == expected_edges(k2_code[period]), $sformatf("pwm2 edge count %0d in period %0d", edges2, period));
-            failures += check(valids == (period >= 1 ? 1 : 0), $sformatf("code_valid for %0d cycles in period %0d", valids, period));
+            failures += check(valids == (period >= FIRST_VALID ? 1 : 0), $sformatf("code_valid for %0d cycles in period %0d", valids, period));
         end
         edges1 = 0;
         edges1_n = 0;

@@ -8,7 +8,7 @@ xint1 vdd vss vin dac1 vcm vrefn v1 ib1 integrator1
 xint2 vdd vss v1 vin dac1c dac2 vcm vrefn v2 ib2 integrator2
 
 * thresholds and quantizers
-xladder vrefp vrefn t9 t11 t12 t13 t15 ladder
+xladder vrefp vrefn vss t9 t11 t12 t13 t15 ladder
 xquant1 vdd vss clkq v1 t9 t12 t15 k1lo k1mid k1hi quantizer
 xquant2 vdd vss clkq v2 t11 t12 t13 k2lo k2mid k2hi quantizer
 

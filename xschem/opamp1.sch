@@ -28,11 +28,11 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {bias input diode, 10 uA, L 2 um for every mirror} 170 -20 0 0 0.2 0.2 {}
+T {bias input diode, 10 uA, as in opamp} 170 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M5
-W=64
+W=192
 L=2
-nf=8
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,11 +47,11 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {tail 4x, 40 uA, vdsat near 0.1 v} 170 180 0 0 0.2 0.2 {}
+T {tail 12x, 120 uA, so gm1 stays well above the load gm} 170 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M6
-W=16
-L=2
-nf=2
+W=36
+L=6
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l9 sig_type=std_logic lab=n6}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l11 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {10 uA for the pmos reference} 170 380 0 0 0.2 0.2 {}
+T {10 uA for the pmos reference, L 6 um as m9} 170 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M6C
 W=8
 L=0.5
@@ -87,9 +87,9 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {cascode, holds m6 drain near m9 drain so m8 matches m9} 170 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M9
-W=16
-L=2
-nf=2
+W=36
+L=6
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l17 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l19 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {class-ab bias sink, 10 uA} 170 780 0 0 0.2 0.2 {}
+T {class-ab bias sink, 10 uA, large so its mismatch with m8 stays small at gp} 170 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M7
 W=8
 L=2
@@ -125,9 +125,9 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l23 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {pmos stack sink, 5 uA} 170 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPB
-W=16
-L=2
-nf=2
+W=48
+L=6
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -142,11 +142,11 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l25 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l27 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {pmos reference diode, long for low gds} 770 -20 0 0 0.2 0.2 {}
+T {pmos reference diode, as m8} 770 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M8
-W=16
-L=2
-nf=2
+W=48
+L=6
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 620 230 0 1 {name=l29 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l31 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {class-ab bias source, 10 uA into gp} 770 180 0 0 0.2 0.2 {}
+T {class-ab bias source, 10 uA into gp, large for matching} 770 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=M10
 W=8
 L=2
@@ -182,9 +182,9 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l35 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {nmos stack source, 5 uA} 770 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=M1
-W=8
+W=320
 L=0.5
-nf=2
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -199,11 +199,11 @@ C {devices/lab_pin.sym} 1220 370 0 1 {name=l37 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l38 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l39 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {W 4 um per 10 uA at L 0.5 um as the bias core, so gm follows 1/R} 1370 380 0 0 0.2 0.2 {}
+T {40 fingers in weak inversion, vth sigma 0.43 mV, common-centroid with m2} 1370 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M2
-W=8
+W=320
 L=0.5
-nf=2
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -220,9 +220,9 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l43 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {same as m1} 1370 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M1C
-W=8
+W=24
 L=0.5
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,11 +237,11 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l45 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l46 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l47 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {cascode on vbn for first-stage gain} 1370 -20 0 0 0.2 0.2 {}
+T {cascode on vbn for first-stage gain, scaled with the tail} 1370 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M2C
-W=8
+W=24
 L=0.5
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,9 +258,9 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l51 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {same as m1c} 1370 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M3
-W=32
-L=1
-nf=4
+W=144
+L=1.5
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,11 +275,11 @@ C {devices/lab_pin.sym} 1220 -370 0 1 {name=l53 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l55 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {load, same density as mp so gp sits at nd} 1370 -420 0 0 0.2 0.2 {}
+T {load, L 1.5 um for matching, at the vsg of mp so gp sits at nd} 1370 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=M4
-W=32
-L=1
-nf=4
+W=144
+L=1.5
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -410,9 +410,9 @@ C {devices/lab_pin.sym} 1780 600 0 0 {name=l83 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {replica of mcn} 1970 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -200 0 0 {name=MP
-W=80
+W=160
 L=1
-nf=10
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -427,11 +427,11 @@ C {devices/lab_pin.sym} 2420 -170 0 1 {name=l85 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2420 -230 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l87 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 2420 -200 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {10 units, about 50 uA quiescent} 2570 -220 0 0 0.2 0.2 {}
+T {20 units, about 130 uA quiescent for the second pole} 2570 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=MN
-W=40
+W=80
 L=1
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -446,21 +446,21 @@ C {devices/lab_pin.sym} 2420 170 0 1 {name=l89 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2420 230 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l91 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {10 units} 2570 180 0 0 0.2 0.2 {}
+T {20 units} 2570 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 600 0 0 {name=RZ
-W=1
-L=8
+W=1.41
+L=5.64
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2400 570 0 1 {name=l93 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 2400 630 0 1 {name=l94 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {nulling resistor, about 3 k} 2440 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CC model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+T {nulling resistor, about 1.4 k, zero under the crossing for phase margin} 2440 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CC model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 770 0 1 {name=l96 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 2400 830 0 1 {name=l97 sig_type=std_logic lab=out}
-T {miller, 0.94 pF for 60 MHz in the integrator at tt} 2440 840 0 0 0.2 0.2 {}
+T {miller, 4.6 pF for 64 MHz in the integrator at tt} 2440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MS1
 W=0.42
 L=15

@@ -1,0 +1,69 @@
+integrator1 alone, loop gain with its own loads
+vdd vdd 0 {vdd}
+vrn vrefn 0 {vrefn}
+vcm vcm 0 {vcm}
+
+* bias from a mirror output of about 10 meg
+ibias vdd ib dc 10u
+rbias vdd ib 10meg
+
+* input from a 1 k source
+vsig vsrc 0 {vcm}
+rsrc vsrc vin 1k
+
+* dac driver held low, 140 ohm as the dac_ron bench gives at ss_cold
+vdrive drive 0 {vrefn}
+rdrive drive dac 140
+
+xdut vdd 0 vin dacs vcm vrefns out ib integrator1
+
+* next stage: integrator2's ra to its virtual ground, and three strongarm inputs
+* (130 fF from an ac run of the quantizer at tt with clk high, 96 fF in reset)
+vvg2 vg2 0 {vcm}
+xra out vg2 0 sky130_fd_pr__res_high_po w=1 l=245.1
+cq out 0 130f
+
+* loop gain probes, as in integrator1_loop
+iout 0 out dc 0 ac 1
+iport 0 dacs dc 0 ac 0
+
+* dc servo: the output reaches the dac and vrefn ports through an inductor and the
+* ports reach their drivers through 1 F, so the servo opens far below 1 Hz
+lsv1 out dacs 1e12
+csv1 dac dacs 1
+lsv2 out vrefns 1e12
+csv2 vrefn vrefns 1
+
+.control
+set num_threads=1
+save out dacs xdut.vg
+op
+print v(out) v(xdut.vg)
+
+ac dec 40 1 1g
+set runa = $curplot
+let oa = v(out)
+let ga = v(xdut.vg)
+let na = v(dacs)
+alter @iout[acmag] = 0
+alter @iport[acmag] = 1
+ac dec 40 1 1g
+let oa = {$runa}.oa
+let ga = {$runa}.ga
+let na = {$runa}.na
+let oc = v(out)
+let gc = v(xdut.vg)
+let nc = v(dacs)
+
+* return ratio of an output break, from the two shunt injections
+let q = oc / (ga * oc - gc * oa)
+let ygn = 1 / (ga * nc / na - gc)
+let yog = ygn * (na * gc - ga * nc) / (ga * oc - oa * gc)
+let gmn = q + yog
+let gain = gmn * ga / (1 - gmn * ga)
+let gdb = db(gain)
+let gph = 180 / pi * cph(gain)
+let f = real(frequency)
+source $ROOT/benches/crossing.ngs
+.endc
+.end

@@ -12,10 +12,10 @@ Technique with Swing-Suppression Noise Shaping", Matsuya and Yamada, section III
 ```
               +----------------+  v1   +------------+  k1
   vin --+---->|  integrator 1  |--+--->| quantizer 1|-------+
-        |     | Rin, Rd1, C1   |  |    +------------+       |
-        |     +----------------+  |                         v
-        |            ^ DAC1       | Ra                +--------------------+
-        |            |            v                   |  conversion logic  |
+        |     | opamp1, Rin,   |  |    +------------+       |
+        |     | Rd1, Roff1, C1 |  | Ra                      v
+        |     +----------------+  |                 +--------------------+
+        |            ^ DAC1       v                 |  conversion logic  |
         |  Rx +----------------+  v2   +------------+ |  sample divider,   |
         +---->|  integrator 2  |------>| quantizer 2|>|  decoder, PWM,     |--> code[4:0]
               | adder, C2      |       +------------+ |  combiner          |
@@ -24,81 +24,65 @@ Technique with Swing-Suppression Noise Shaping", Matsuya and Yamada, section III
                  +-----------------------------------------+
 ```
 
+The first integrator is drawn in Magic (`layout/integrator1.tcl`) with its own low-offset
+amplifier, opamp1, whose input pair is common-centroid. Every bench that holds integrator1
+simulates its extracted netlist. The other blocks are xschem schematics with junction areas and
+estimated wire loads.
+
+![Layout of integrator1](doc/integrator1_layout.png)
+
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone (`signoff run signoff/adc.toml`, report in
-`build/signoff/adc/spec/table.md`), on the schematics: xschem cells with junction areas and
-estimated wire loads, and the SPICE levels above them. No block is drawn yet, so no figure comes
-from an extracted layout, and none comes from the model, which is not built yet.
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| DC code error at half scale (dc_code) | at most 1.5 %FS | 0.090 | 0.157 | 0.190 | 0.142 | dc |
-| Power, supply and DAC rails, logic not included (mW) | at most 3.0 at tt | 0.600 | 0.493 | 0.386 | 0.762 | dc |
-| Integrator-1 amplifier UGB in its loop (MHz) | at least 35 | 60.2 | 45.8 | 44.2 | 80.5 | integrator1_loop |
-| Integrator-1 phase margin (deg) | at least 50 | 78.0 | 82.9 | 84.3 | 72.5 | integrator1_loop |
-| Amplifier 1 DC gain (dB) | at least 60 | 68.2 | 67.6 | 67.4 | 68.7 | integrator1_loop |
-| Input resistance, Rin with Rx (kOhm) | at least 50 | 68.3 | 79.7 | 75.5 | 57.4 | integrator1_loop |
-| Integrator-2 amplifier UGB in its loop (MHz) | at least 35 | 61.8 | 47.0 | 44.8 | 82.6 | integrator2_loop |
-| Integrator-2 phase margin (deg) | at least 50 | 69.5 | 74.4 | 76.7 | 64.1 | integrator2_loop |
-| Amplifier 2 DC gain (dB) | at least 60 | 71.9 | 71.4 | 71.3 | 72.3 | integrator2_loop |
-| Bias settling from a 1 us supply ramp (us) | at most 5 | 0.88 | 1.08 | 1.12 | 1.00 | startup |
-| Comparator, latch and buffer path at 1 mV (ns) | at most 18 | 11.1 | 16.0 | 14.7 | 8.0 | quantizer_delay |
-| Integrator-2 swing at -3 dBFS, 186 kHz, stretch (V) | at most 0.3 | 0.189 | 0.131 | 0.153 | 0.230 | swing |
-| Outputs unknown after reset in Icarus | 0 | 0 | | | | logic_reset |
-| Peak SNDR in 192 kHz (dB) | at least 50 | not measured, the model is not built | | | | |
-
-The DC error is the worse of plus and minus half scale, from the sinc2-weighted average of 64
-codes after 16 settling samples, against the ideal transfer with the nominal 1 kOhm source. Each
-whole-converter transient starts from a 1 us supply ramp with every node at 0 V and releases
-reset at 1.8 us. Run alone at tt, each of the two 15.3 us transients takes about 310 s of CPU time
-as ngspice reports it (306.1 s and 309.9 s). In two CI runs, with the corners side by side, the
-transients reported 194 to 420 s, which varies with the load on the machine. The rows that the specification asks for on an extracted first integrator or
-on the model are not met in that form yet, and stand in `signoff/pending`.
-
-![Spectrum at tt](doc/spectrum_tt.png)
-
-The spectrum above is 512 output codes of a -3 dBFS sine at 36 kHz through the whole converter
-at tt, written by `make sim` on the schematics (2010 s of ngspice CPU time). Its SNDR of 51.6 dB
-rests on few noise bins in 192 kHz and is not the peak-SNDR row, which the specification judges
-on the model.
-
-The discrete-time choice of the loop gains is in `doc/coefficients.rst` (a design calculation
-on the ideal cascade, not a sign-off figure). The review findings and the runs that cover them
-are in `doc/design_review.rst`, and each design failure met with its cause and fix is in
-`doc/failures.rst`.
-
-## Sign-off
-
-The project needs the sign-off command `signoff`, which is installed on the design machines and
-in CI and is not part of this repository. `signoff run signoff/adc.toml` runs every bench at the
-corners of `signoff/adc.limits.toml` (a committed copy of the locked limits) and holds each
-figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run
-that ends SIGNOFF OPEN has failed only on items listed in `signoff/pending`, which CI prints,
-with the reason for each. The planted fault `tests/faults/miller_cap_decimal.patch` (a Miller
-capacitor entered ten times too small) must fail the first integrator's phase-margin row.
+RESULTS_TABLE
 
 ## Use
 
 ```
-make          # netlists from xschem, Icarus images of the logic
-make test     # pytest, then signoff run signoff/adc.toml
-make sim      # a -3 dBFS sine through the whole converter at tt: codes and spectrum in build/sim/
+make sim     # Python packages into build/venv, netlists, layout, then a -3 dBFS sine through the whole converter at tt: codes and spectrum in build/sim/
+make test    # the same build, pytest, then signoff run on every configuration in signoff/
 ```
 
-Tools used from the machine: ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog 13,
-Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and
-`signoff`. `.ci/run` installs the Python packages and runs `make test`.
+Both need only the tools of the design machine: ngspice 45 with XSPICE d_cosim, xschem, Magic,
+Netgen, KLayout, Icarus Verilog 13, Python 3.11 with venv, the SKY130 PDK under `$PDK_ROOT`
+(default /opt/pdk, with PDK defaulting to sky130A) and `signoff`. The Python packages of
+`requirements.txt` are installed by make into `build/venv`. `.ci/run` runs `make test`.
+
+Other targets: `make layout` draws integrator1 into `build/layout/`, `make layout-image`
+renders `doc/integrator1_layout.png` from it, `make coefficients` writes
+`doc/coefficients.rst`, and `make crossings` runs the block benches at the crossings of the
+specification's ranges (`doc/crossings.rst`).
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the design machines and
+in CI and is not part of this repository. Two configurations hold the specification:
+
+| Configuration | Kind | Contents |
+|---|---|---|
+| `signoff/adc.toml` | models | every row of the converter, on transistors at the four corners of `signoff/adc.limits.toml` |
+| `signoff/integrator1.toml` | analog | the drawn first integrator alone: DRC (KLayout and Magic), LVS, extraction and the row of `signoff/integrator1.limits.toml` |
+
+The `.limits.toml` files are committed copies of the locked limits. Only a run whose last line
+is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in
+`signoff/pending`, which CI prints, with the reason for each.
+
+Planted faults, each a patch applied to a copy of the project:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/miller_cap_decimal.patch` | opamp's Miller capacitor ten times too small | pm_integrator2 |
+| `tests/faults/cascode_source_swap.patch` | the drawing gives cascode M1C the source net of M2C | LVS of integrator1 |
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: opamp, integrator1, integrator2, strongarm, ladder, dac_driver, bias |
+| xschem | leaf cells: opamp, opamp1, integrator1, integrator2, strongarm, ladder, dac_driver, bias |
+| layout | Magic script of integrator1 and the KLayout renderer of its picture |
 | spice | levels above the cells: quantizer, modulator, converter (logic through d_cosim) |
 | rtl | conversion logic in SystemVerilog, its Icarus testbench and the d_cosim wrapper |
-| benches | ngspice decks and the whole-converter command benches |
-| measure | sinc2-weighted average, FFT SNDR, combiner |
+| benches | ngspice decks, the crossing search and the command benches |
+| measure | sinc2-weighted average, FFT SNDR, stage-1 static error, comparator trip points |
 | model | ideal discrete-time cascade and the choice of a1 and a2 |
-| signoff | sign-off configuration, locked limits, pending list |
-| doc | coefficients, design review, failure notes |
+| signoff | sign-off configurations, locked limits, pending list |
+| doc | coefficients, crossings, design review, failure notes, operating points |
