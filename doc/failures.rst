@@ -118,6 +118,14 @@ Comparator threshold that depends on its recent decisions
    8 mV apart. The mismatch bench takes the input at which half the decisions are high, over a
    fine window of +/- 12 mV, and fails a run with more than two unresolved decisions.
 
+Kickback charge rounded away by the measure
+   The first kickback bench integrated the virtual ground with ``meas``, whose results keep six
+   significant digits, so an area near 1e-13 V s per period was rounded and read -0.02 to
+   -0.05 % of a full-scale sample charge. The measures now work on vg less its quiet value. The
+   deck and a Python integral of the written trace agree (-0.00326 and -0.00327 %), and step caps
+   of 0.05 and 0.02 ns agree within 1 %, while 0.2 ns reads about 10 % low. The earlier estimate
+   of about 1 fC a sample came from the same effect.
+
 Conversion logic
 ----------------
 
@@ -150,6 +158,14 @@ Swing window inside the start-up
    The first swing run read 0.72 Vpp on integrator 2, because its window began 1.5 us after reset
    while integrator 2 was still leaving the upper rail it holds during reset. In steady state it
    swings about 0.18 Vpp. The sine now starts at 3 us and the window runs from 6 us.
+
+Integrator 2 back in range just before the averaged codes
+   The loop is stopped in reset, so DAC1 holds vrefp, v1 sits on its lower rail and v2 on its
+   upper one. After release v1 needs about 1.2 us to return and v2 then comes back at about
+   0.6 V/us, so at tt and ss_cold v2 was back in range only 1.45 samples before the first sample
+   that feeds the averaged codes. code_valid now waits five code loads after release instead of
+   two, so the first valid code comes four samples after release, and the dc bench prints the
+   margin (4.45 samples at tt).
 
 Testbench end of run
    The testbench reported false failures in the uncoded period after the last code. It now ends
@@ -184,3 +200,18 @@ Wiring capacitance of the drawn amplifier
    (59.6 against 65.0 MHz at tt, bench integrator1_loop); with every parasitic capacitor removed
    it gives 65.8 MHz, so the loss is wiring, mostly on gn and nd. The schematic was sized with
    that margin, and the extracted rows hold at every corner.
+
+Benches
+-------
+
+Known-answer loop deck ran at every corner
+   signoff accepts no_corners on a deck bench but still runs the deck at every corner. The row
+   loop_crossing takes corners = ["tt"] with its reason instead.
+
+pi in a parameter expression
+   ngspice reports "Undefined parameter [pi]" in a .param expression, so the known-answer loop
+   deck computes its constants in the control block.
+
+Two runs of one bench on one folder
+   Two ``signoff sim`` runs of the same bench at different corners collide on
+   build/signoff/adc.sim.BENCH; ``--out`` gives each its own folder.
