@@ -57,7 +57,7 @@ def main():
     np.savetxt(args.out / f"codes_{where['name']}.txt", record, fmt="%d")
     figure = sndr_db(record)
     plot(record, args.out / f"spectrum_{where['name']}.png",
-         f"{where['name']}, {args.dbfs:g} dBFS at {frequency / 1e3:.1f} kHz, {args.count} codes, schematic: SNDR {figure:.1f} dB")
+         f"{where['name']}, {args.dbfs:g} dBFS at {frequency / 1e3:.1f} kHz, {args.count} codes, transistors: SNDR {figure:.1f} dB")
     # a short record holds few noise bins in 192 kHz, so this figure is coarse and gates nothing
     print(f"sndr_db = {figure:.2f}")
     print(f"cpu_s = {cpu:.1f}")

@@ -96,6 +96,15 @@ It is not a sign-off figure: the row dc_code_mismatch is judged on the model, wh
 built yet. The drawing, its matching and its DRC, LVS and extraction are judged by
 `signoff/integrator1.toml`.
 
+![Spectrum at tt](doc/spectrum_tt.png)
+
+The spectrum above is 512 output codes of a -3 dBFS sine at 36 kHz through the whole converter
+at tt (integrator1 extracted, the other blocks schematic), written by `make sim` to
+`build/sim/spectrum_tt.png` and copied here. That ngspice run took 1095.8 s of CPU time for
+679,803 transient iterations and 167,297 time points, alone on the machine. Its SNDR of 56.2 dB
+rests on 16 noise bins in 192 kHz and is not the peak-SNDR row, which the specification judges
+on the model.
+
 The discrete-time choice of the loop gains is in `doc/coefficients.rst` (a design calculation
 on the ideal cascade, not a sign-off figure), the block benches at the crossings of the
 specification's ranges in `doc/crossings.rst`, the review findings and the runs that cover them
