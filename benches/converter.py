@@ -107,14 +107,18 @@ def file_name(vector):
     return re.sub(r"\W+", "_", vector).strip("_")
 
 
-def simulate(folder, text, minutes=20):
-    """Run ngspice on the deck in its own folder; any error fails the run."""
+PROBLEMS = r"(?i)^\s*error|fatal|singular matrix|timestep too small|aborted"
+
+
+def simulate(folder, text, minutes=20, logic=True, problems=PROBLEMS):
+    """Run ngspice on the deck in its own folder; any error, or a log line matching problems, fails the run."""
     folder.mkdir(parents=True, exist_ok=True)
-    if not IMAGE.is_file():
-        raise RunFailed(f"{IMAGE} is missing; run make first")
-    link = folder / "logic.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(IMAGE)
+    if logic:
+        if not IMAGE.is_file():
+            raise RunFailed(f"{IMAGE} is missing; run make first")
+        link = folder / "logic.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(IMAGE)
     (folder / "deck.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
@@ -122,9 +126,9 @@ def simulate(folder, text, minutes=20):
         raise RunFailed(f"ngspice ran past {minutes} minutes in {folder}") from None
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    problems = [line for line in log.splitlines() if re.search(r"(?i)^\s*error|fatal|singular matrix|timestep too small|aborted", line)]
-    if done.returncode or problems:
-        raise RunFailed(f"ngspice failed in {folder}: {problems[0] if problems else 'exit ' + str(done.returncode)}")
+    found = [line for line in log.splitlines() if re.search(problems, line)]
+    if done.returncode or found:
+        raise RunFailed(f"ngspice failed in {folder}: {found[0] if found else 'exit ' + str(done.returncode)}")
     cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)", log)
     if not cpu:
         raise RunFailed(f"ngspice reported no analysis time in {folder}")

@@ -55,15 +55,7 @@ let oc = v(out)
 let gc = v(xdut.vg)
 let nc = v(dacs)
 
-* return ratio of an output break, from the two shunt injections
-let q = oc / (ga * oc - gc * oa)
-let ygn = 1 / (ga * nc / na - gc)
-let yog = ygn * (na * gc - ga * nc) / (ga * oc - oa * gc)
-let gmn = q + yog
-let gain = gmn * ga / (1 - gmn * ga)
-let gdb = db(gain)
-let gph = 180 / pi * cph(gain)
-let f = real(frequency)
+source $ROOT/benches/return_ratio.ngs
 source $ROOT/benches/crossing.ngs
 .endc
 .end

@@ -71,17 +71,7 @@ let oc = v(out1)
 let gc = v(xdut.vg)
 let nc = v(dac1s)
 
-* amplifier transconductance from the virtual ground, with the direct path
-* through the feedback capacitor taken out, then the Middlebrook return ratio
-let q = oc / (ga * oc - gc * oa)
-let ygn = 1 / (ga * nc / na - gc)
-let yog = ygn * (na * gc - ga * nc) / (ga * oc - oa * gc)
-let gmn = q + yog
-let gain = gmn * ga / (1 - gmn * ga)
-let gdb = db(gain)
-let gph = 180 / pi * cph(gain)
-let f = real(frequency)
-
+source $ROOT/benches/return_ratio.ngs
 source $ROOT/benches/crossing.ngs
 
 alter @iport[acmag] = 0

@@ -1,7 +1,5 @@
 """mismatch bench: the block runs of stage 1 for one mismatch sample."""
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -143,24 +141,8 @@ def latch_deck(where, centers, ramp):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text, minutes=10):
-    """Run ngspice on the deck in its own folder; any error fails the run."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise converter.RunFailed(f"ngspice ran past {minutes} minutes in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"(?i)^\s*error|fatal|singular matrix|timestep too small|aborted|no such vector|source stepping failed", line)]
-    if done.returncode or problems:
-        raise converter.RunFailed(f"ngspice failed in {folder}: {problems[0] if problems else 'exit ' + str(done.returncode)}")
-    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.]+)", log)
-    if not cpu:
-        raise converter.RunFailed(f"ngspice reported no analysis time in {folder}")
-    return float(cpu[1])
+# a failed operating point would leave the dc loop and the latches in a false state
+PROBLEMS = converter.PROBLEMS + "|no such vector|source stepping failed"
 
 
 def operating_point(path, names):
@@ -231,15 +213,15 @@ def trips(path, vdd, taps):
 def main():
     where = converter.corner()
     folder = where["folder"] / "mismatch"
-    cpu = simulate(folder / "dc", dc_deck(where))
+    cpu = converter.simulate(folder / "dc", dc_deck(where), minutes=10, logic=False, problems=PROBLEMS)
     figures = stage1_figures(folder / "dc")
 
     nominal = [where["vrefn"] + TAPS[tap] / 24 * (where["vrefp"] - where["vrefn"]) for _, _, tap in LATCHES]
-    cpu += simulate(folder / "coarse", latch_deck(where, nominal, COARSE))
+    cpu += converter.simulate(folder / "coarse", latch_deck(where, nominal, COARSE), minutes=10, logic=False, problems=PROBLEMS)
     taps = operating_point(folder / "coarse" / "taps.txt", list(TAPS))
     coarse = trips(folder / "coarse" / "ramp.txt", where["vdd"], taps)
     centers = [taps[tap] + trip for (_, _, tap), trip in zip(LATCHES, coarse)]
-    cpu += simulate(folder / "fine", latch_deck(where, centers, FINE))
+    cpu += converter.simulate(folder / "fine", latch_deck(where, centers, FINE), minutes=10, logic=False, problems=PROBLEMS)
 
     # both ramp runs must hold the same mismatch draw, which their tap levels show
     again = operating_point(folder / "fine" / "taps.txt", list(TAPS))
