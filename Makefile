@@ -1,4 +1,4 @@
-CELLS := opamp opamp1 integrator1 integrator2 strongarm ladder dac_driver bias
+CELLS := opamp opamp1 integrator1 integrator2 strongarm ladder dac_driver bias rc_timer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test sim coefficients
+.PHONY: all netlists test sim coefficients combiner datasheet-plots
 all: netlists $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
@@ -41,5 +41,12 @@ sim: all
 
 coefficients: $(VENV)/installed
 	$(PYTHON) model/coefficients.py --out doc/coefficients.rst
+
+combiner: $(VENV)/installed
+	$(PYTHON) model/weighted.py --out doc/combiner.rst
+
+# doc/sndr_level.png and doc/offsets.png from the folders of the last signoff run of adc
+datasheet-plots: $(VENV)/installed
+	$(PYTHON) -m measure.datasheet build/signoff/adc/spec --out doc
 
 include $(sort $(wildcard mk/*.mk))

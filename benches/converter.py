@@ -17,6 +17,12 @@ RESET_RELEASE = 1.8e-6
 FIRST_CODE = 4
 IMAGE = ROOT / "build/rtl/adc_logic_cosim.vvp"
 LEVELS = ("quantizer.spice", "modulator.spice", "adc.spice")
+# signed output word and unsigned weight, both with eight fractional bits
+CODE_BITS = 13
+WEIGHT_BITS = 10
+FRACTION = 256
+CODE_NODES = tuple(f"code{bit}" for bit in range(CODE_BITS))
+WEIGHT_NODES = tuple(f"w{bit}" for bit in range(WEIGHT_BITS))
 
 
 class RunFailed(RuntimeError):
@@ -27,7 +33,7 @@ def run_bench(name, main):
     """Run a bench's main function; a failed run prints why and exits non-zero."""
     try:
         main()
-    except (RunFailed, ValueError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
 
@@ -49,9 +55,13 @@ def corner():
         raise RunFailed(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
-def deck(where, source, stop, saved=(), title="whole converter"):
-    """A deck that ramps every supply from 0 V in 1 us with all nodes at 0 V, then releases reset."""
+def deck(where, source, stop, saved=(), title="whole converter", plain=False):
+    """A deck that ramps every supply from 0 V in 1 us with all nodes at 0 V, then releases reset.
+
+    plain selects the plain combiner (w = 1) in place of the weighted one.
+    """
     vdd, vcm, vrefp, vrefn = where["vdd"], where["vcm"], where["vrefp"], where["vrefn"]
+    read_out = ["v(valid)", *(f"v({node})" for node in CODE_NODES + WEIGHT_NODES)]
     ramp = lambda level: f"pwl(0 0 {RAMP:g} {level:g})"
     lines = [
         title,
@@ -83,17 +93,20 @@ def deck(where, source, stop, saved=(), title="whole converter"):
         f"vreset resetsource 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {vdd:g})",
         "rreset resetsource rst_n 1k",
         "",
-        "xadc vdd 0 vin vcm vrefp vrefn clk rst_n code0 code1 code2 code3 code4 valid adc",
+        "* combiner select",
+        f"vplain plainsource 0 {ramp(vdd) if plain else 0}",
+        "rplain plainsource plain 1k",
+        "",
+        f"xadc vdd 0 vin vcm vrefp vrefn clk rst_n plain {' '.join(CODE_NODES)} valid {' '.join(WEIGHT_NODES)} adc",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(valid)", "v(vdd)", "v(refp)", "v(refn)",
-                            "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)", *saved]),
+        "save " + " ".join([*read_out, "v(vdd)", "v(refp)", "v(refn)", "i(vsupply)", "i(vrefp_source)", "i(vrefn_source)", *saved]),
         # a 5 ns step cap gave the codes of a 0.2 ns cap, with v1 within 1 mV, at a third of the time
         f"tran 1n {stop:g} 0 5n uic",
-        "wrdata codes.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)",
+        "wrdata codes.txt " + " ".join(read_out),
         "wrdata supplies.txt v(vdd) i(vsupply) v(refp) i(vrefp_source) v(refn) i(vrefn_source)",
         *(f"wrdata {file_name(name)}.txt {name}" for name in saved),
         "rusage all",
@@ -162,28 +175,37 @@ def table(path, names):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
-def codes(folder, vdd):
-    """The signed 5-bit output codes in order, each read in the middle of its valid pulse."""
-    data = table(folder / "codes.txt", ["valid", *(f"code{bit}" for bit in range(5))])
+def codes(folder, vdd, weight=False):
+    """The output codes y in code units, in order, each read in the middle of its valid pulse.
+
+    With weight, the weight word w in the same units comes third, read at the same times.
+    """
+    data = table(folder / "codes.txt", ["valid", *CODE_NODES, *WEIGHT_NODES])
     time, valid = data["time"], data["valid"] > vdd / 2
     rising = np.flatnonzero(~valid[:-1] & valid[1:]) + 1
     falling = np.flatnonzero(valid[:-1] & ~valid[1:]) + 1
     falling = falling[falling > rising[0]] if len(rising) else falling
-    result = []
+
+    def word(nodes, middle):
+        levels = [np.interp(middle, time, data[node]) for node in nodes]
+        if any(abs(level - vdd / 2) < 0.3 * vdd for level in levels):
+            raise RunFailed(f"a code or weight bit is undefined at {middle:.4e} s in {folder}")
+        return sum(int(level > vdd / 2) << index for index, level in enumerate(levels))
+
+    result, weights = [], []
     for start, end in zip(rising, falling):
         middle = (time[start] + time[end]) / 2
-        levels = [np.interp(middle, time, data[f"code{bit}"]) for bit in range(5)]
-        if any(abs(level - vdd / 2) < 0.3 * vdd for level in levels):
-            raise RunFailed(f"a code bit is undefined at {middle:.4e} s in {folder}")
-        value = sum(int(level > vdd / 2) << index for index, level in enumerate(levels))
-        result.append(value - 32 if value >= 16 else value)
+        value = word(CODE_NODES, middle)
+        result.append((value - (1 << CODE_BITS) if value >> (CODE_BITS - 1) else value) / FRACTION)
+        weights.append(word(WEIGHT_NODES, middle) / FRACTION)
     if not result:
         raise RunFailed(f"no valid code in {folder}")
     # a lost or doubled clock edge in the co-simulation shows as a code period other than T
     periods = np.diff(time[rising[:len(result)]])
     if len(periods) and np.max(np.abs(periods - PERIOD)) > 1e-9:
         raise RunFailed(f"codes arrive {periods.min():.4e} to {periods.max():.4e} s apart in {folder}, not once a period")
-    return np.array(result, dtype=float), time[rising[:len(result)]]
+    found = np.array(result), time[rising[:len(result)]]
+    return (*found, np.array(weights)) if weight else found
 
 
 def recovery(time, values, centre, half_width, start):

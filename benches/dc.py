@@ -5,8 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import converter  # noqa: E402
+from benches import blocks, converter  # noqa: E402
 from measure import sinc2  # noqa: E402
+from model import run as model  # noqa: E402
 
 HALF_SCALE = 0.2
 SAMPLES = sinc2.SETTLE + sinc2.COUNT + 2
@@ -20,14 +21,14 @@ V2 = "v(xadc.xmod.v2)"
 def main():
     where = converter.corner()
     stop = converter.RESET_RELEASE + (converter.FIRST_CODE + SAMPLES + 1) * converter.PERIOD
-    errors, powers, cpu, recoveries, margins = [], [], [], [], []
+    errors, powers, cpu, recoveries, margins, averages = [], [], [], [], [], {}
     for name, offset in (("plus", HALF_SCALE), ("minus", -HALF_SCALE)):
         vin = where["vcm"] + offset
         folder = where["folder"] / name
         text = converter.deck(where, f"pwl(0 0 {converter.RAMP:g} {vin:g})", stop, saved=(V2,),
                               title=f"whole converter at {name} half scale")
         cpu.append(converter.simulate(folder, text))
-        codes, times = converter.codes(folder, where["vdd"])
+        codes, times, weights = converter.codes(folder, where["vdd"], weight=True)
         if len(codes) < sinc2.SETTLE + sinc2.COUNT:
             raise converter.RunFailed(f"{name}: {len(codes)} codes, {sinc2.SETTLE + sinc2.COUNT} needed")
         (folder / "codes_out.txt").write_text("".join(f"{time:.9e} {code:g}\n" for time, code in zip(times, codes)))
@@ -42,15 +43,30 @@ def main():
         first_sample = times[sinc2.SETTLE] - 1.25 * converter.PERIOD
         recoveries.append(back - converter.RESET_RELEASE)
         margins.append((first_sample - back) / converter.PERIOD)
-        print(f"average_{name} = {sinc2.average(codes):.5f}")
+        averages[name] = sinc2.average(codes)
+        # d has no mean, so the averages do not depend on w; the logic holds w at its reset value here
+        print(f"weight_{name}_min = {weights.min():.5f}")
+        print(f"weight_{name}_max = {weights.max():.5f}")
+        print(f"average_{name} = {averages[name]:.5f}")
         print(f"error_{name}_pct = {errors[-1]:.4f}")
         print(f"cpu_{name}_s = {cpu[-1]:.1f}")
         for count, value in converter.statistics(folder).items():
             print(f"{count}_{name} = {value}")
+
+    # the model at the same corner, on block runs of its own, over the same codes
+    parameters = blocks.parameters(where)
+    differences = []
+    for name, offset in (("plus", HALF_SCALE), ("minus", -HALF_SCALE)):
+        codes = model.run(where["folder"] / "model" / name, parameters, sinc2.SETTLE + sinc2.COUNT, dc=offset)
+        average = sinc2.average(codes["y"])
+        differences.append(100 * (average - averages[name]) / sinc2.FULL_SCALE_CODES)
+        print(f"model_average_{name} = {average:.5f}")
+        print(f"model_weight_{name} = {codes['weight'][-1]:.5f}")
     print(f"error_pct = {abs(sinc2.worst(errors)):.4f}")
     print(f"power_mw = {max(powers):.4f}")
     print(f"v2_recovery_us = {1e6 * max(recoveries):.3f}")
     print(f"v2_margin_samples = {min(margins):.2f}")
+    print(f"model_error_pct = {abs(sinc2.worst(differences)):.4f}")
 
 
 if __name__ == "__main__":

@@ -29,7 +29,8 @@ rsource signal vin 1k
 * sample clock as the logic drives it, high for half a period
 vsample sclk 0 pulse(0 {vdd} {start} 100p 100p {period/2 - 100p} {period})
 
-xmod vdd 0 vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi modulator
+* timer idle: its latch clock and switch held low
+xmod vdd 0 vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi 0 0 tlow thigh modulator
 .ic v(xmod.v1)={level} v(xmod.xint1.vg)={vcm} v(xmod.v2)={level2} v(xmod.xint2.vg)={vcm}
 
 .control

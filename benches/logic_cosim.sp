@@ -1,7 +1,7 @@
 conversion logic in ngspice through d_cosim on Icarus
 
 * run from the project root with make logic-cosim
-* codes k1 = 3 2 1 3 0 2 and k2 = 1 3 2 0 1 3 in the six periods after reset
+* codes k1 = 3 2 1 3 0 2 and k2 = 1 3 2 0 1 3 in the six periods after reset, plain combiner
 
 .param vdd=1.8
 
@@ -19,16 +19,28 @@ vq2_0 q2_0 0 pwl(0 0 376.31n 0 376.41n 1.8 539.07n 1.8 539.17n 0 1027.35n 0 1027
 vq2_1 q2_1 0 pwl(0 0 376.31n 0 376.41n 1.8 701.83n 1.8 701.93n 0 1027.35n 0 1027.45n 1.8)
 vq2_2 q2_2 0 pwl(0 0 213.55n 0 213.65n 1.8 701.83n 1.8 701.93n 0 864.59n 0 864.69n 1.8)
 
+* combiner select and timer latches, idle before the first timer run
+vplain plain 0 {vdd}
+vtimer_low timer_low 0 0
+vtimer_high timer_high 0 0
+
 * bridges and d_cosim with their edges and delays set, since XSPICE defaults to 1 ns
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p)
 .model logic_core d_cosim simulation="ivlng" sim_args=["build/rtl/adc_logic_cosim.vvp"] delay=100p
 
-ain [clk rst_n q1_0 q1_1 q1_2 q2_0 q2_1 q2_2] [dclk drst_n dq1_0 dq1_1 dq1_2 dq2_0 dq2_1 dq2_2] to_logic
-adut [dclk drst_n dq1_0 dq1_1 dq1_2 dq2_0 dq2_1 dq2_2]
-+ [dsample_clk dpwm1 dpwm1_n dpwm2 dcode_0 dcode_1 dcode_2 dcode_3 dcode_4 dvalid] logic_core
-aout [dsample_clk dpwm1 dpwm1_n dpwm2 dcode_0 dcode_1 dcode_2 dcode_3 dcode_4 dvalid]
-+ [sample_clk pwm1 pwm1_n pwm2 code_0 code_1 code_2 code_3 code_4 code_valid] to_analog
+ain [clk rst_n q1_0 q1_1 q1_2 q2_0 q2_1 q2_2 plain timer_low timer_high]
++ [dclk drst_n dq1_0 dq1_1 dq1_2 dq2_0 dq2_1 dq2_2 dplain dtimer_low dtimer_high] to_logic
+adut [dclk drst_n dq1_0 dq1_1 dq1_2 dq2_0 dq2_1 dq2_2 dplain dtimer_low dtimer_high]
++ [dsample_clk dpwm1 dpwm1_n dpwm2 dtimer_discharge dtimer_clock
++  dcode_0 dcode_1 dcode_2 dcode_3 dcode_4 dcode_5 dcode_6 dcode_7 dcode_8 dcode_9 dcode_10 dcode_11 dcode_12 dvalid
++  dweight_0 dweight_1 dweight_2 dweight_3 dweight_4 dweight_5 dweight_6 dweight_7 dweight_8 dweight_9] logic_core
+aout [dsample_clk dpwm1 dpwm1_n dpwm2 dtimer_discharge dtimer_clock
++  dcode_0 dcode_1 dcode_2 dcode_3 dcode_4 dcode_5 dcode_6 dcode_7 dcode_8 dcode_9 dcode_10 dcode_11 dcode_12 dvalid
++  dweight_0 dweight_1 dweight_2 dweight_3 dweight_4 dweight_5 dweight_6 dweight_7 dweight_8 dweight_9]
++ [sample_clk pwm1 pwm1_n pwm2 timer_discharge timer_clock
++  code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 code_valid
++  weight_0 weight_1 weight_2 weight_3 weight_4 weight_5 weight_6 weight_7 weight_8 weight_9] to_analog
 
 * dac_driver inputs, estimated
 cpwm1 pwm1 0 20f
@@ -92,9 +104,13 @@ let pwm1_n_k3_fall = (pwm1_n_fall0 - sample0) / eighth
 let pwm1_n_k3_rise = (pwm1_n_rise0 - sample0) / eighth
 print pwm1_n_k3_fall pwm1_n_k3_rise
 
-* combiner at 3T/8 of periods 1 to 5, expected 1 3 3 2 -2
-let code = (v(code_4) * 16 + v(code_3) * 8 + v(code_2) * 4 + v(code_1) * 2 + v(code_0)) / 1.8
-let code = code - 32 * (code gt 15.5)
+* combiner at 3T/8 of periods 1 to 5 in code units, expected 1 3 3 2 -2
+let code = (1 * v(code_0) + 2 * v(code_1) + 4 * v(code_2) + 8 * v(code_3) + 16 * v(code_4) +
++ 32 * v(code_5) + 64 * v(code_6) + 128 * v(code_7) + 256 * v(code_8) + 512 * v(code_9) +
++ 1024 * v(code_10) + 2048 * v(code_11) - 4096 * v(code_12)) / 1.8 / 256
+let weight = (1 * v(weight_0) + 2 * v(weight_1) + 4 * v(weight_2) + 8 * v(weight_3) +
++ 16 * v(weight_4) + 32 * v(weight_5) + 64 * v(weight_6) + 128 * v(weight_7) +
++ 256 * v(weight_8) + 512 * v(weight_9)) / 1.8 / 256
 meas tran code1 find code at=427.5n
 meas tran code2 find code at=590.3n
 meas tran code3 find code at=753.1n
@@ -102,6 +118,11 @@ meas tran code4 find code at=915.8n
 meas tran code5 find code at=1078.6n
 meas tran valid1 find v(code_valid) at=427.5n
 meas tran valid5 find v(code_valid) at=1078.6n
+
+* w at its reset value 254/256, and the timer idle
+meas tran weight_reset find weight at=1078.6n
+meas tran discharge_max max v(timer_discharge) from=150n to=1.2u
+meas tran timer_clock_max max v(timer_clock) from=150n to=1.2u
 
 .endc
 .end

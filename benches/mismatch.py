@@ -1,4 +1,4 @@
-"""mismatch bench: the block runs of stage 1 for one mismatch sample."""
+"""mismatch bench: block runs for one mismatch sample, then the model at plus and minus half scale."""
 
 import sys
 from pathlib import Path
@@ -9,22 +9,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import converter  # noqa: E402
 from measure import latch, sinc2, stage1  # noqa: E402
+from model import run as model  # noqa: E402
 
-STEP = 0.1
 HALF_SCALE = 0.2
 TAPS = {"t9": 9, "t11": 11, "t12": 12, "t13": 13, "t15": 15}
 LATCHES = (("q1", "low", "t9"), ("q1", "mid", "t12"), ("q1", "high", "t15"),
            ("q2", "low", "t11"), ("q2", "mid", "t12"), ("q2", "high", "t13"))
-DC_NAMES = ["v1", "vcm", "vin", "vrefn1", "irin", "ird1", "iroff", "irx"]
 
-# latch ramps at the sample clock: a coarse pass of 3.2 mV a decision, then a fine pass of
-# 0.4 mV a decision about each coarse trip. A latch remembers its last decisions, so it
-# dithers over several mV near its threshold, and its trip on the fast ramp lies up to 8 mV
-# from the one on the slow ramp; the fine pass spans 24 mV to hold both.
+# latch ramps at the sample clock: a coarse pass of 4 mV a decision, then a fine pass of
+# 0.5 mV a decision about each coarse trip. With a 5 ns step cap the latch at t15 turned at
+# random over 14 mV at ss_hot; caps of 1, 0.5 and 0.25 ns gave one clean turn and the same
+# trip points, so the coarse trip lies within 2 mV and a fine pass of 8 mV either side holds it.
 CLOCK_START = 20e-9
 SETTLE_DECISIONS = 2
-COARSE = (0.032, 20)
-FINE = (0.012, 60)
+COARSE = (0.032, 16)
+FINE = (0.008, 32)
 
 
 def supplies(where):
@@ -38,51 +37,6 @@ def supplies(where):
         f"vcm_source cm 0 {where['vcm']:g}",
         "rcm cm vcm 10",
     ]
-
-
-def dc_deck(where):
-    """Integrator 1 in a dc loop through its dac port, vin and vrefn held at vcm, and two steps."""
-    vcm = where["vcm"]
-    saved = "v(v1) v(vcm) v(vin) v(vrefn1) i(vsense_rin) i(vsense_rd1) i(vstep_roff) i(vsense_rx)"
-    lines = [
-        "stage-1 offset and resistor ratios for one mismatch sample",
-        f'.include "{where["header"]}"',
-        f'.include "{where["netlist"]}"',
-        "",
-        *supplies(where),
-        "xbias vdd 0 ib1 ib2 bias",
-        "",
-        "* integrator 1, input through the nominal source",
-        f"vsignal signal 0 {vcm:g}",
-        "rsource signal vin 1k",
-        "vsense_rin vin vin1 0",
-        "vstep_roff vcm vrefn1 0",
-        "xint1 vdd 0 vin1 dac1 vcm vrefn1 v1 ib1 integrator1",
-        "vsense_rd1 v1 dac1 0",
-        "",
-        "* next stage, held by its own dac port, complementary dac driver at rest",
-        "vsense_rx vin vin2 0",
-        "xint2 vdd 0 v1 vin2 dacc v2 vcm vrefn v2 ib2 integrator2",
-        "vdrive drive 0 0",
-        "xdacc vdd 0 vrefp vrefn drive dacc dac_driver",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "op",
-        f"wrdata rest.txt {saved}",
-        f"alter vsignal dc = {vcm + STEP:g}",
-        "op",
-        f"wrdata input_step.txt {saved}",
-        f"alter vsignal dc = {vcm:g}",
-        f"alter vstep_roff dc = {-STEP:g}",
-        "op",
-        f"wrdata offset_step.txt {saved}",
-        "rusage all",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 def ramp_times(decisions):
@@ -132,7 +86,7 @@ def latch_deck(where, centers, ramp):
         "wrdata taps.txt " + " ".join(f"v({tap})" for tap in TAPS),
         "set wr_singlescale",
         "save v(clkq) " + vectors,
-        f"tran 1n {stop + period:g} 0 5n",
+        f"tran 0.1n {stop + period:g} 0 1n",
         "wrdata ramp.txt v(clkq) " + vectors,
         "rusage all",
         ".endc",
@@ -160,23 +114,6 @@ def operating_point(path, names):
     if len(values) != 2 * len(names) or not np.all(np.isfinite(values)):
         raise converter.RunFailed(f"{path} does not hold {len(names)} values")
     return dict(zip(names, values[1::2]))
-
-
-def stage1_figures(folder):
-    """Offset and resistances of integrator 1 from its port voltages and currents."""
-    rest = operating_point(folder / "rest.txt", DC_NAMES)
-    step_input = operating_point(folder / "input_step.txt", DC_NAMES)
-    step_offset = operating_point(folder / "offset_step.txt", DC_NAMES)
-
-    # each sense source reads the current from its + node into the port behind it
-    rin = stage1.resistance(step_input["vin"] - rest["vin"], step_input["irin"] - rest["irin"])
-    rx = stage1.resistance(step_input["vin"] - rest["vin"], step_input["irx"] - rest["irx"])
-    rd1 = stage1.resistance(step_input["v1"] - rest["v1"], step_input["ird1"] - rest["ird1"])
-    roff1 = stage1.resistance(step_offset["vrefn1"] - rest["vrefn1"], step_offset["iroff"] - rest["iroff"])
-    if abs(rest["v1"] - rest["vcm"]) > STEP:
-        raise converter.RunFailed(f"the dc loop of integrator 1 rests at {rest['v1']:.4f} V, away from vcm")
-    ground = rest["v1"] - rest["ird1"] * rd1
-    return {"offset": ground - rest["vcm"], "rin": rin, "rd1": rd1, "roff1": roff1, "rx": rx}
 
 
 def trips(path, vdd, taps):
@@ -210,47 +147,50 @@ def trips(path, vdd, taps):
     return result
 
 
+# Figures that leave a 64-code average alone, or move it by far less than their mismatch could
+# matter, take the tt block runs' values: w stays at its reset value through the record, the
+# quantizer decides T/8 ahead of the first pulse edge, and the drivers' 106 to 146 Ohm sit in
+# series with 98 kOhm.
+DYNAMIC = {"quantizer_delay": 11.4e-9, "timer_tau": 3.983e-6, "timer_trip_low": 0.0, "timer_trip_high": 0.0,
+           "timer_delay": 10.3e-9, "dac_delay": 0.338e-9, "dac_edge": 0.087e-9, "dac_ron_high": 145.8,
+           "dac_ron_low": 105.5}
+
+
 def main():
+    # blocks draws on this module's latch ramps, so it is imported once this module is whole
+    from benches import blocks
+
+    # A sample's draws follow the devices of each deck, so two decks of one sample need not
+    # hold the same draw. Stage 1's offset and resistors come from one deck and the comparator
+    # trips from another, each a draw of the same distributions.
     where = converter.corner()
-    folder = where["folder"] / "mismatch"
-    cpu = converter.simulate(folder / "dc", dc_deck(where), minutes=10, logic=False, problems=PROBLEMS)
-    figures = stage1_figures(folder / "dc")
-
-    nominal = [where["vrefn"] + TAPS[tap] / 24 * (where["vrefp"] - where["vrefn"]) for _, _, tap in LATCHES]
-    cpu += converter.simulate(folder / "coarse", latch_deck(where, nominal, COARSE), minutes=10, logic=False, problems=PROBLEMS)
-    taps = operating_point(folder / "coarse" / "taps.txt", list(TAPS))
-    coarse = trips(folder / "coarse" / "ramp.txt", where["vdd"], taps)
-    centers = [taps[tap] + trip for (_, _, tap), trip in zip(LATCHES, coarse)]
-    cpu += converter.simulate(folder / "fine", latch_deck(where, centers, FINE), minutes=10, logic=False, problems=PROBLEMS)
-
-    # both ramp runs must hold the same mismatch draw, which their tap levels show
-    again = operating_point(folder / "fine" / "taps.txt", list(TAPS))
-    if any(abs(again[tap] - taps[tap]) > 1e-6 for tap in TAPS):
-        raise converter.RunFailed("the two latch runs hold different tap levels, so different mismatch draws")
-    fine = trips(folder / "fine" / "ramp.txt", where["vdd"], taps)
-
-    rin, rd1, roff1, rx = (figures[name] for name in ("rin", "rd1", "roff1", "rx"))
-    print(f"offset_mv = {figures['offset'] * 1e3:.4f}")
+    timing = {}
+    parameters = blocks.parameters(where, timing, dynamic=DYNAMIC)
+    rin, rd1, roff1, rx = (parameters[name] for name in ("rin1", "rd1", "roff1", "rx2"))
+    print(f"offset_mv = {parameters['offset1'] * 1e3:.4f}")
     print(f"rin_kohm = {rin / 1e3:.4f}")
     print(f"rd1_kohm = {rd1 / 1e3:.4f}")
     print(f"roff1_kohm = {roff1 / 1e3:.4f}")
     print(f"rx_kohm = {rx / 1e3:.4f}")
     print(f"rin_rd1_ratio = {rin / rd1:.6f}")
     print(f"roff1_rd1_ratio = {roff1 / rd1:.6f}")
-    for tap, level in taps.items():
-        ideal = where["vrefn"] + TAPS[tap] / 24 * (where["vrefp"] - where["vrefn"])
-        print(f"tap_{tap}_error_mv = {(level - ideal) * 1e3:.4f}")
+    for tap, index in TAPS.items():
+        ideal = where["vrefn"] + index / 24 * (where["vrefp"] - where["vrefn"])
+        print(f"tap_{tap}_error_mv = {(parameters[tap] - ideal) * 1e3:.4f}")
+    for quantizer, name, _ in LATCHES:
+        print(f"{quantizer}_offset_{name}_mv = {parameters[f'{quantizer}_trip_{name}'] * 1e3:.3f}")
 
-    for (quantizer, name, _), offset in zip(LATCHES, fine):
-        print(f"{quantizer}_offset_{name}_mv = {offset * 1e3:.3f}")
-
-    errors = []
+    static, errors = [], []
     for sign, name in ((1, "plus"), (-1, "minus")):
         vsource = where["vcm"] + sign * HALF_SCALE
-        errors.append(stage1.error_pct(vsource, figures["offset"], rin, rd1, roff1, rx, where["vcm"], where["vrefp"], where["vrefn"]))
-        print(f"static_error_{name}_pct = {errors[-1]:.4f}")
-    print(f"static_error_pct = {abs(sinc2.worst(errors)):.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+        static.append(stage1.error_pct(vsource, parameters["offset1"], rin, rd1, roff1, rx, where["vcm"], where["vrefp"], where["vrefn"]))
+        codes = model.run(where["folder"] / "model" / name, parameters, sinc2.SETTLE + sinc2.COUNT, dc=sign * HALF_SCALE)
+        errors.append(sinc2.error_pct(codes["y"], vsource, where["vcm"]))
+        print(f"static_error_{name}_pct = {static[-1]:.4f}")
+        print(f"error_{name}_pct = {errors[-1]:.4f}")
+    print(f"static_error_pct = {abs(sinc2.worst(static)):.4f}")
+    print(f"error_pct = {abs(sinc2.worst(errors)):.4f}")
+    print(f"cpu_s = {sum(timing.values()):.1f}")
 
 
 if __name__ == "__main__":

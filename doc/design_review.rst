@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, each working
 concrete cases through it by hand. A second review of the plan added one case on the start-up
 bench. Rows 12 to 20 come from a review of the landed first circuit, by reading its netlists and
-by runs on it. The table keeps each failing case, its severity, the fix and the test or run that covers
+by runs on it, and rows 21 to 24 from the review of the amendments that added the weighted
+combiner and its R C timer. The table keeps each failing case, its severity, the fix and the test or run that covers
 it now. A run named here is a bench of ``signoff/adc.toml`` or a test under ``tests/``; where the
 covering run does not exist yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -26,8 +27,8 @@ covering run does not exist yet, the row says so and the item stands in ``signof
        from schematic runs of an Rd1 resistor and a 40 um C1 plate (bench rc_spread): a1 = 1.04,
        a2 = 1.2. Full scale at 95 % of the DAC range. C1 is one 40 um plate and Rd1 sets a1.
        Constant-gm bias with MIM Miller capacitors keeps the UGB loss constant.
-     - ``model/coefficients.py`` and its table in ``doc/coefficients.rst`` (design calculation).
-       The model rows sndr_peak are not built yet.
+     - ``model/coefficients.py`` and its table in ``doc/coefficients.rst`` (design calculation);
+       rows sndr_peak and sndr_peak_stretch (bench model) at every corner.
    * - 2
      - ss_cold operating point. A pfet_01v8 threshold near 1.13 V leaves no room for the
        class-AB control at 1.62 V, and the lvt pair keeps 0.14 V of drain-source voltage under a
@@ -49,9 +50,8 @@ covering run does not exist yet, the row says so and the item stands in ``signof
        A first-crossing measure reads 0.0004 MHz and about 270 degrees.
      - can fail the ugb and pm rows on paper
      - The loop benches take the last falling crossing, searched from the top of the sweep.
-     - loop benches integrator1_loop and integrator2_loop at every corner. A measurement case with
-       two crossings and a known answer is not built, because the crossing is found in the
-       decks' own control block.
+     - loop benches integrator1_loop and integrator2_loop at every corner; row loop_crossing, a
+       computed loop gain with two crossings and a known answer (row 16).
    * - 5
      - ff_cold with res low. Rin with Rx was 44 kOhm, below the 50 kOhm claimed, and the source
        divider moved the gain.
@@ -68,13 +68,13 @@ covering run does not exist yet, the row says so and the item stands in ``signof
      - dc.power_mw leaves out the conversion logic, which runs as RTL in d_cosim.
      - minor
      - The datasheet adds the flow's power estimate of the logic and says so.
-     - power row; the logic flow is not built yet.
+     - power row; the power estimate of the logic (bench logic_flow), added in the datasheet.
    * - 8
      - The DC budget had no line for the amplifier's systematic offset.
      - minor
      - Amplifier offset sigma below 0.8 mV and systematic below 0.3 mV.
-     - dc_code at every corner; opamp_op prints the systematic offset. dc_code_mismatch is not
-       built yet.
+     - dc_code at every corner; opamp_op prints the systematic offset; dc_code_mismatch (bench
+       mismatch, 30 samples on the model).
    * - 9
      - The ladder was said to settle within 20 ns, which with 12 kOhm and 1 pF is 1.7 time
        constants.
@@ -86,7 +86,8 @@ covering run does not exist yet, the row says so and the item stands in ``signof
        the input, so quantizer 1 may overload.
      - watch
      - The peak is taken over amplitude.
-     - ``model/coefficients.py`` (ff_cold column). The model rows are not built yet.
+     - ``model/coefficients.py`` (ff_cold column); sndr_peak at ff_cold, whose peak is taken over
+       level.
    * - 11
      - Start-up at ss_cold that leaves the beta multiplier at leakage current. The final value is
        then the leakage, settle_us comes out near 1 us and the row passes while both amplifiers
@@ -104,9 +105,9 @@ covering run does not exist yet, the row says so and the item stands in ``signof
      - Integrator 1 has its own amplifier, opamp1: pair 320/0.5 um in 40 fingers, load
        144/1.5 um, 6 um long class-AB sources, 118 uA in the pair, Miller capacitor 4.6 pF and a
        1.4 kOhm nulling resistor. Integrator 2 keeps opamp, whose offset cancels at DC.
-     - bench mismatch, 30 samples on the extracted integrator1 (offset sigma 0.86 mV, worst
-       static_error_pct 0.68 %FS); loop rows of integrator1 at every corner, extracted. The row
-       dc_code_mismatch waits for the model.
+     - row dc_code_mismatch (bench mismatch, 30 samples: block runs of the extracted integrator1,
+       then the model at plus and minus half scale); loop rows of integrator1 at every corner,
+       extracted.
    * - 13
      - StrongARM kickback at each reset edge of the clock: v1 steps about 77 mV and the virtual
        ground of integrator 1 +70/-45 mV. A part that depends on the decision would be an
@@ -172,3 +173,41 @@ covering run does not exist yet, the row says so and the item stands in ``signof
      - The logic holds code_valid for the modulator's recovery: the first valid code comes
        four samples after reset release instead of one.
      - row v2_recovery (bench dc, at least two samples of margin) at every corner.
+   * - 21
+     - The cascade at a1 = 1.04 and a2 = 1.2 at R C x 0.73 with tones from 25 to 64 kHz: 50.3 to
+       51.4 dB with the plain combiner, and 49.8 dB with one draw of 5 mV comparator offsets,
+       which leaves less than the 0.5 dB margin set as the trigger.
+     - leaves 0.25 dB on sndr_peak
+     - The combiner weights the stage-2 path by w = N / (a1nom N0), counted from a replica of
+       Rd1 C1 (cell rc_timer: 103 units of Rd1's resistor, three plates of C1's size, two
+       latches of the quantizer's StrongARM on t9 and t15). On the discrete-time cascade the
+       worst extreme moves from 51.1 to 56.0 dB.
+     - ``model/weighted.py`` and ``doc/combiner.rst`` (design calculation at both extremes with
+       three tones, DC and full scale); rows sndr_peak at every corner, which print the plain
+       combiner's peak beside the weighted one; row timer_interval (bench rc_timer) at every
+       corner; the Icarus testbench and logic_bench check the combiner bit for bit.
+   * - 22
+     - A least-mean-squares estimate of w from the codes: the input leaks into d at -51 to
+       -85 dBc, so w ran to a clamp in 12 of 15 runs (41 to 46 dB); with the signal removed the
+       in-band noise still biased w by 3 to 29 % with practical filters, and settling needed up
+       to 2 million samples.
+     - breaks sndr_peak and CI time (a proposal)
+     - Dropped. w comes from the replica, which no signal reaches and which settles in one
+       timer run of about 5 us every 1024 clock periods.
+     - ``doc/combiner.rst``; logic_bench checks the count against the replica's crossing times.
+   * - 23
+     - A tone near 64 kHz at either extreme: 50.4 dB at 62.6 kHz and 53.6 dB at 64.9 kHz, as its
+       third harmonic crosses 192 kHz.
+     - moves sndr_peak by 1.5 to 4.5 dB
+     - Three fixed tone bins in the model bench, near 16, 48 and 63.8 kHz, the highest with its
+       third harmonic inside the band's top bins.
+     - bench model (``benches/sndr_peak.py``).
+   * - 24
+     - w holds its reset value until the first timer run ends. If the whole-converter
+       transients saw a changing w, the DC rows would depend on the timer.
+     - minor
+     - The first run starts 1024 clock periods after reset release, after the 90 samples of a
+       whole-converter transient, and d has no mean, so the 64-code average does not depend on w
+       (0.03 %FS at w = 1.31 on the discrete-time cascade).
+     - bench dc prints the weight word through both transients; ``doc/combiner.rst`` (DC
+       column).

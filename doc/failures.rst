@@ -201,6 +201,87 @@ Wiring capacitance of the drawn amplifier
    it gives 65.8 MHz, so the loss is wiring, mostly on gn and nd. The schematic was sized with
    that margin, and the extracted rows hold at every corner.
 
+R C timer and weighted combiner
+-------------------------------
+
+Early count at ff_cold
+   The first timer bench read 31 in place of 37 at ff_cold. With a 1 ns step cap a StrongARM's
+   NAND latch flipped for one step and was read as an early decision. benches/rc_timer.sp runs
+   with a 0.25 ns cap, and 0.1 ns gives the same count.
+
+Ramp crossing read early at ff_cold
+   The latch edges kick vrefn by about 7 mV for under 1 ns, and the ramp and the taps move with
+   it, so the crossing of the bare ramp came 0.9 % early. The crossings are now taken on the ramp
+   less vrefn.
+
+Timer bench flagged as a failed run
+   The deck prints a figure named error_pct, which the runners' pattern for ngspice errors
+   matched. The pattern now leaves that name alone.
+
+Latch threshold at random over 14 mV
+   The fine latch ramp of the t15 latch decided at random at ss_hot. The 5 ns step cap of the
+   latch ramps let the latch's memory of its last decisions move its threshold; caps of 1, 0.5
+   and 0.25 ns give one clean turn and the same trip points. The latch ramps of the block runs
+   and of the mismatch bench now run with a 1 ns cap and narrower passes. Over 30 samples the
+   six latches' offset sigma reads 3.9 to 5.4 mV with the 1 ns ramps, against 4.3 mV before.
+
+Rounding check passed a truncating weight
+   The first timer check used N = 58, whose w is 294.30 LSB, and rounding and truncation give
+   the same word, so a design without rounding passed. The testbench uses N = 63 (319.68 LSB),
+   which truncation turns into 319.
+
+Unpacked array parameters in Icarus
+   Icarus 13 stops with "sorry: unpacked array parameters are not supported yet". The timer
+   times of each run in the testbench are functions.
+
+Slack lines out of order in OpenSTA
+   A ``puts -nonewline`` ahead of ``report_worst_slack`` does not come out in order in sta, so
+   prefixed slack lines never appeared. flow/report.py reads OpenSTA's own "worst slack max"
+   and "worst slack min" lines and needs exactly one of each.
+
+Real-number model and block runs
+--------------------------------
+
+Model build of 75 MB
+   Verilator unrolled every loop over the 9 by 9 matrices of the exact discretisation, and the
+   first build wrote 75 MB of C++ and had not ended after three minutes. With ``--unroll-count 4``
+   it writes 0.8 MB and builds in about 15 s.
+
+Every model parameter read as missing
+   Under Verilator ``$fgets`` into a string returns nothing, and ``$sscanf`` gives -1 when a line
+   holds fewer words than conversions. The parameter file is read into a packed buffer and split
+   into words by hand.
+
+Comment read as a pragma
+   Verilator reads a comment that begins with its own name as a directive, and the build
+   stopped. The comment was reworded.
+
+Seeds that disagree on the peak SNDR
+   Records of 8192 codes gave peaks that moved by up to 1.9 dB with the noise seed at tt, and
+   records of 65536 codes by up to 0.64 dB at ss_hot near 0 dBFS. The model bench finds the best
+   level on a grid of 65536-code records and takes the peak on three seeds of 262144 codes,
+   which must agree within 0.5 dB.
+
+Model bench too slow for CI
+   The model woke once a step, 64 times a sample, and ran about 26,000 codes a second, so the
+   model bench took about 190 s a corner and its planted fault as much again. It now wakes once
+   a clock edge and runs the eight steps before it in one go, which is exact because the model
+   reads only the PWM ports, and they change only on clock edges; with the parameter lookups
+   taken out of the loop it runs about 2.4 times as fast, with codes identical bit for bit.
+
+Model bench named model.py
+   benches/model.py put the folder benches/ first on the module path, so ``from model import
+   run`` found the bench itself. The bench is benches/sndr_peak.py.
+
+Loop decks of the block runs took 105 s each
+   Every operating point, 61 sweep points among them, ran dynamic gmin stepping at about 1,100
+   iterations. Source stepping alone (``.options noopiter gminsteps=0``) reaches the same point
+   within 1e-8 V in about 300 iterations, and two three-point sweeps replace the long one.
+
+DAC transient stopped with "timestep too small"
+   The DC servo of 1e12 H and 1 F made the DAC driver's transient fail at 1e-18 s. A servo of
+   1 H and 1 uF works.
+
 Benches
 -------
 

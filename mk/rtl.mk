@@ -1,4 +1,4 @@
-RTL_SOURCES := rtl/adc_logic.sv
+RTL_SOURCES := rtl/adc_logic.sv rtl/rc_timer_control.sv
 
 .PHONY: rtl rtl-test logic-cosim
 all: rtl

@@ -1,16 +1,26 @@
 `timescale 1ns / 1ps
 
-module adc_logic (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic [2:0] q1,
-    input  logic [2:0] q2,
-    output logic       sample_clk,
-    output logic       pwm1,
-    output logic       pwm1_n,
-    output logic       pwm2,
-    output logic [4:0] code,
-    output logic       code_valid
+module adc_logic #(
+    // nominal loop gain with its bandwidth loss, and the timer count at nominal R C
+    parameter real A1 = 1.03 * 0.98,
+    parameter int  N0 = 50
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic [2:0]         q1,
+    input  logic [2:0]         q2,
+    input  logic               plain,
+    input  logic               timer_low,
+    input  logic               timer_high,
+    output logic               sample_clk,
+    output logic               pwm1,
+    output logic               pwm1_n,
+    output logic               pwm2,
+    output logic               timer_discharge,
+    output logic               timer_clock,
+    output logic signed [12:0] code,
+    output logic               code_valid,
+    output logic [9:0]         weight
 );
 
     // reset: asserted at once, released on a rising edge
@@ -130,13 +140,33 @@ module adc_logic (
     assign pwm1_n = pwm1_fall_n & pwm1_rise_n;
     assign pwm2   = pwm2_fall | pwm2_rise;
 
-    // combiner y[n] = k1[n-1] - k2[n] + k2[n-1], loaded at 2T/8
+    // stage-2 weight from the replica time constant
+    rc_timer_control #(.A1(A1), .N0(N0)) timer (
+        .clk             (clk),
+        .reset_n         (reset_sync),
+        .timer_low       (timer_low),
+        .timer_high      (timer_high),
+        .timer_discharge (timer_discharge),
+        .timer_clock     (timer_clock),
+        .weight          (weight)
+    );
+
+    // combiner y[n] = k1[n-1] - w (k2[n] - k2[n-1]), eight fractional bits, loaded at 2T/8
+    logic [9:0]         weight_used;
+    logic signed [3:0]  difference;
+    logic signed [12:0] weighted, combined;
+
+    assign weight_used = plain ? 10'd256 : weight;
+    assign difference  = $signed({2'b00, k2}) - $signed({2'b00, k2_last});
+    assign weighted    = $signed({3'b000, weight_used}) * difference;
+    assign combined    = $signed({3'b000, k1_last, 8'h00}) - weighted;
+
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
-            code       <= 5'd0;
+            code       <= 13'sd0;
             code_valid <= 1'b0;
         end else if (phase == 2'd0) begin
-            code       <= {3'b000, k1_last} - {3'b000, k2} + {3'b000, k2_last};
+            code       <= combined;
             code_valid <= loaded == RECOVERY;
         end else begin
             code_valid <= 1'b0;

@@ -5,16 +5,39 @@ module adc_logic_tb;
     localparam int EIGHTH = 20345;          // T/8, half a 24.576 MHz clock
     localparam int PERIOD = 8 * EIGHTH;
     localparam int DECISION = 12000;        // comparator and buffer delay after sample_clk
+    localparam int CLOCK = 2 * EIGHTH;
     localparam int ROUNDS = 2;
-    localparam int CODES = 16 * ROUNDS + 1;
+    localparam int DE_BRUIJN = 16 * ROUNDS + 1;
+    localparam int CODES = 600;
     localparam int FIRST_VALID = 4;         // period of the first valid code after reset
+    localparam string RECORDED = "tests/cases/cascade_codes.txt";
+
+    // plain combiner over a stretch of the recorded codes
+    localparam int PLAIN_FROM = 400;
+    localparam int PLAIN_UNTIL = 480;
+
+    // timer runs, counted in clock edges from the first rise of sample_clk
+    localparam int FIRST_START = 1023;
+    localparam int INTERVAL = 1024;
+    localparam int DISCHARGE = 32;
+    localparam int LATCH_DELAY = 5000;
+    localparam int MEASUREMENTS = 2;
+    localparam longint LOW_AFTER = 300000;
+    localparam longint HIGH_AFTER = 2850000;
+    localparam int COUNT_MEASURED = 63;
+    localparam logic [9:0] WEIGHT_RESET = 10'd254;     // round(256 / (1.03 * 0.98))
+    localparam logic [9:0] WEIGHT_MEASURED = 10'd320;  // round(63 * 256 / (1.03 * 0.98 * 50))
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic [2:0] q1 = 3'b000;
     logic [2:0] q2 = 3'b000;
-    logic       sample_clk, pwm1, pwm1_n, pwm2, code_valid;
-    logic [4:0] code;
+    logic       plain = 1'b0;
+    logic       timer_low = 1'b0;
+    logic       timer_high = 1'b0;
+    logic       sample_clk, pwm1, pwm1_n, pwm2, timer_discharge, timer_clock, code_valid;
+    logic signed [12:0] code;
+    logic [9:0] weight;
 
     adc_logic dut (.*);
 
@@ -33,11 +56,42 @@ module adc_logic_tb;
 
     logic [1:0] k1_code [CODES];
     logic [1:0] k2_code [CODES];
+    logic       plain_code [CODES];
 
+    // then codes of the ideal cascade
     initial begin
+        int file, recorded, first, second;
+        string line;
+        logic [1:0] k1_recorded [$], k2_recorded [$];
+
+        file = $fopen(RECORDED, "r");
+        if (file == 0) $display("fail: cannot open %s", RECORDED);
+        while (file != 0 && $fgets(line, file)) begin
+            if (line.len() == 0 || line[0] == "#") continue;
+            if ($sscanf(line, "%d %d", first, second) != 2 || first < 0 || first > 3 || second < 0 || second > 3) begin
+                $display("fail: %s holds the line %s", RECORDED, line);
+                failures++;
+                continue;
+            end
+            k1_recorded.push_back(first);
+            k2_recorded.push_back(second);
+        end
+        if (file != 0) $fclose(file);
+        recorded = k1_recorded.size();
+        if (recorded < CODES - DE_BRUIJN) begin
+            $display("fail: %s holds %0d code pairs, %0d needed", RECORDED, recorded, CODES - DE_BRUIJN);
+            failures++;
+        end
+
         for (int n = 0; n < CODES; n++) begin
-            k1_code[n] = de_bruijn(n);
-            k2_code[n] = de_bruijn(16 - (n + 5) % 16);
+            if (n < DE_BRUIJN || n - DE_BRUIJN >= recorded) begin
+                k1_code[n] = de_bruijn(n);
+                k2_code[n] = de_bruijn(16 - (n + 5) % 16);
+            end else begin
+                k1_code[n] = k1_recorded[n - DE_BRUIJN];
+                k2_code[n] = k2_recorded[n - DE_BRUIJN];
+            end
+            plain_code[n] = n >= PLAIN_FROM && n < PLAIN_UNTIL;
         end
     end
 
@@ -58,7 +112,7 @@ module adc_logic_tb;
 
     // period bookkeeping
     int period = -1;
-    longint start;
+    longint start, first_edge;
     int visits1 [4] = '{0, 0, 0, 0};
     int visits2 [4] = '{0, 0, 0, 0};
     int edges1, edges1_n, edges2, valids;
@@ -84,7 +138,9 @@ module adc_logic_tb;
         close_period();
         period++;
         start = $time;
+        if (period == 0) first_edge = $time;
         if (period < CODES) begin
+            plain = plain_code[period];
             q1 <= #(DECISION) pattern(k1_code[period], visits1[k1_code[period]]);
             q2 <= #(DECISION) pattern(k2_code[period], visits2[k2_code[period]]);
             visits1[k1_code[period]]++;
@@ -131,21 +187,112 @@ module adc_logic_tb;
             failures += check(pwm1_n === !pwm1, $sformatf("pwm1_n not the complement in slot %0d", slot));
             failures += check(sample_clk === (slot < 4), $sformatf("sample_clk level in slot %0d", slot));
         end
+        if (period >= 0 && period < CODES) begin
+            int at;
+            at = last_edge();
+            failures += check(timer_discharge === discharging(at), $sformatf("timer_discharge %b after edge %0d", timer_discharge, at));
+            failures += check(timer_clock === (!clk && running(at)), $sformatf("timer_clock %b after edge %0d", timer_clock, at));
+            failures += check(weight === weight_after(at), $sformatf("weight %0d after edge %0d", weight, at));
+        end
+    end
+
+    // timer schedule in clock edges
+    function automatic int last_edge;
+        return ($time - first_edge) / CLOCK;
+    endfunction
+
+    function automatic int open_edge(input int run);
+        return FIRST_START + run * INTERVAL + DISCHARGE;
+    endfunction
+
+    // the latches decide at every falling clock edge after the switch opens
+    function automatic int decisions_before(input longint after);
+        return after <= EIGHTH ? 0 : (after - EIGHTH + CLOCK - 1) / CLOCK;
+    endfunction
+
+    // the second run never sees timer_high, so its count saturates and w stays
+    function automatic longint high_after(input int run);
+        return run == 0 ? HIGH_AFTER : 0;
+    endfunction
+
+    function automatic int low_edge(input int run);
+        return open_edge(run) + decisions_before(LOW_AFTER) + 1;
+    endfunction
+
+    function automatic int expected_count(input int run);
+        if (high_after(run) == 0) return 256;
+        return decisions_before(high_after(run)) - decisions_before(LOW_AFTER);
+    endfunction
+
+    function automatic int finish_edge(input int run);
+        return low_edge(run) + (expected_count(run) > 255 ? 256 : expected_count(run));
+    endfunction
+
+    function automatic bit discharging(input int at);
+        for (int run = 0; run < MEASUREMENTS; run++)
+            if (at >= open_edge(run) - DISCHARGE && at < open_edge(run)) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic bit running(input int at);
+        for (int run = 0; run < MEASUREMENTS; run++)
+            if (at >= open_edge(run) && at < finish_edge(run)) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic logic [9:0] weight_after(input int at);
+        return at >= finish_edge(0) ? WEIGHT_MEASURED : WEIGHT_RESET;
+    endfunction
+
+    initial begin
+        wait (period == 0);
+        failures += check(expected_count(0) == COUNT_MEASURED, $sformatf("testbench timing gives a count of %0d", expected_count(0)));
+        failures += check(finish_edge(MEASUREMENTS - 1) < 4 * CODES - 8, "the last timer run ends after the coded periods");
+    end
+
+    // rc_timer latches on a replica that crosses its taps at known times after the switch opens
+    int measurement = -1;
+    longint opened;
+
+    always @(posedge timer_discharge) measurement++;
+    always @(negedge timer_discharge) opened = $time;
+
+    always @(posedge timer_clock) if (measurement >= 0 && measurement < MEASUREMENTS) begin
+        timer_low <= #(LATCH_DELAY) $time - opened >= LOW_AFTER;
+        timer_high <= #(LATCH_DELAY) high_after(measurement) != 0 && $time - opened >= high_after(measurement);
+    end
+
+    // count one edge before each run ends
+    always @(negedge clk) if (period >= 0) begin
+        for (int run = 0; run < MEASUREMENTS; run++) begin
+            if (last_edge() == finish_edge(run) - 1) begin
+                if (expected_count(run) > 255)
+                    failures += check(dut.timer.count === 8'd255, $sformatf("count %0d at the end of saturated run %0d", dut.timer.count, run));
+                else
+                    failures += check(dut.timer.count_next === 8'(expected_count(run)),
+                                      $sformatf("count %0d in run %0d, expected %0d", dut.timer.count_next, run, expected_count(run)));
+            end
+        end
     end
 
     // combiner, read while code_valid is high
+    // The code loads on the edge after the sample edge, with w as the edge before left it.
     always @(negedge clk) if (code_valid === 1'b1) begin
         valids++;
         if (period >= 1 && period < CODES) begin
-            logic signed [4:0] y;
-            y = $signed({3'b000, k1_code[period - 1]}) - $signed({3'b000, k2_code[period]}) + $signed({3'b000, k2_code[period - 1]});
-            failures += check(code === y, $sformatf("code %0d in period %0d, expected %0d", $signed(code), period, y));
+            logic signed [12:0] y;
+            logic [9:0] w;
+            w = plain_code[period] ? 10'd256 : weight_after(4 * period);
+            y = 13'sd256 * $signed({11'd0, k1_code[period - 1]})
+                - $signed({3'd0, w}) * ($signed({11'd0, k2_code[period]}) - $signed({11'd0, k2_code[period - 1]}));
+            failures += check(code === y, $sformatf("code %0d/256 in period %0d, expected %0d/256 (plain %0b)",
+                                                    code, period, y, plain_code[period]));
         end
     end
 
     // unknown outputs from the reset on
     // Icarus gives $isunknown of a concatenation as 1, so the outputs are gathered on a wire first.
-    wire [9:0] outputs = {sample_clk, pwm1, pwm1_n, pwm2, code, code_valid};
+    wire [29:0] outputs = {sample_clk, pwm1, pwm1_n, pwm2, timer_discharge, timer_clock, code, code_valid, weight};
     bit watch = 1'b0;
 
     always @(clk) if (watch) begin
@@ -161,8 +308,9 @@ module adc_logic_tb;
         #2000;
         watch = 1'b1;
         if ($isunknown(outputs)) unknown_outputs++;
-        failures += check({sample_clk, pwm1, pwm1_n, pwm2, code_valid} === 5'b00100, "levels in reset");
-        failures += check(code === 5'd0, "code in reset");
+        failures += check({sample_clk, pwm1, pwm1_n, pwm2, code_valid, timer_discharge, timer_clock} === 7'b0010000, "levels in reset");
+        failures += check(code === 13'sd0, "code in reset");
+        failures += check(weight === WEIGHT_RESET, "weight in reset");
 
         #(5 * PERIOD + 7000) rst_n = 1'b1;
 

@@ -6,12 +6,16 @@ from benches import converter
 VDD = 1.8
 
 
-def write_codes(path, codes, period=converter.PERIOD, undefined=None):
-    """A wrdata file with a valid pulse of a quarter period for each code, bits as rail levels."""
+def write_codes(path, codes, period=converter.PERIOD, undefined=None, weight=254):
+    """A wrdata file with a valid pulse of a quarter period for each code, bits as rail levels.
+
+    codes are in code units, weight is the weight word.
+    """
     step = period / 40
     rows = []
     for index, code in enumerate(codes):
-        bits = [(code & 31) >> bit & 1 for bit in range(5)]
+        word = round(code * 256) & 0x1FFF
+        bits = [word >> bit & 1 for bit in range(13)] + [weight >> bit & 1 for bit in range(10)]
         for point in range(40):
             time = (index + 1) * period + point * step
             valid = VDD if 5 <= point < 15 else 0.0
@@ -19,17 +23,25 @@ def write_codes(path, codes, period=converter.PERIOD, undefined=None):
             if undefined is not None and index == undefined:
                 levels[2] = VDD / 2
             rows.append([time, valid, *levels])
-    lines = ["time v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)"]
+    names = ["time", "v(valid)", *(f"v(code{bit})" for bit in range(13)), *(f"v(w{bit})" for bit in range(10))]
+    lines = [" ".join(names)]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
 def test_codes_are_read_in_order_with_their_sign(tmp_path):
-    expected = [0, 1, 2, 3, -1, -3, 6, 5]
+    expected = [0, 1, 2, 3, -1, -3, 6, 5, 1.5, -2.25, 7.49609375, -4.5]
     write_codes(tmp_path / "codes.txt", expected)
     codes, times = converter.codes(tmp_path, VDD)
     assert codes.tolist() == expected
     assert np.allclose(np.diff(times), converter.PERIOD)
+
+
+def test_the_weight_is_read_beside_the_codes(tmp_path):
+    write_codes(tmp_path / "codes.txt", [1, -2, 3], weight=320)
+    codes, times, weights = converter.codes(tmp_path, VDD, weight=True)
+    assert codes.tolist() == [1, -2, 3]
+    assert weights.tolist() == [1.25, 1.25, 1.25]
 
 
 def test_an_undefined_bit_fails(tmp_path):

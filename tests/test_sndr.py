@@ -108,3 +108,25 @@ def test_combiner_delays():
     k1 = np.array([0, 1, 2, 3, 0])
     k2 = np.array([3, 0, 2, 1, 1])
     assert list(combine(k1, k2)) == [0 - 0 + 3, 1 - 2 + 0, 2 - 1 + 2, 3 - 1 + 1]
+
+
+def test_weighted_combiner_scales_the_stage_2_difference():
+    k1 = np.array([0, 1, 2, 3, 0])
+    k2 = np.array([3, 0, 2, 1, 1])
+    assert list(combine(k1, k2, 0.75)) == [0 + 0.75 * 3, 1 - 0.75 * 2, 2 + 0.75 * 1, 3 - 0.75 * 0]
+
+
+def test_weighted_combiner_restores_the_sqnr_of_a_low_stage_1_gain():
+    # a1 = 0.8 with the adder sized for 1: w = 1/a1 takes out the first-order leak
+    frequency = coherent_frequency(40e3, COUNT)
+    x = 1.5 + FULL_SCALE * 0.5 * np.sin(2 * np.pi * frequency * np.arange(COUNT + 65) / FS)
+    k1, k2 = run(x, 0.8, 1.2, a1_nominal=1.0)
+    plain = sndr_db(combine(k1[0], k2[0])[-COUNT:])
+    weighted = sndr_db(combine(k1[0], k2[0], 1 / 0.8)[-COUNT:])
+    assert weighted > plain + 4
+
+
+@pytest.mark.parametrize("weight", [0.0, -1.0, float("nan")])
+def test_combiner_refuses_a_weight_that_is_not_positive(weight):
+    with pytest.raises(ValueError):
+        combine(np.array([0, 1, 2]), np.array([1, 1, 0]), weight)

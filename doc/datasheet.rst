@@ -1,0 +1,420 @@
+Datasheet
+=========
+
+The converter is a 2-bit, second-order, continuous-time noise-shaping A/D converter for a 192 kHz
+baseband channel, sampled at 6.144 MS/s from a 24.576 MHz clock, in SKY130 with 1.8 V devices.
+Two first-order RC-integrator loops run in cascade. An analog adder at the second integrator's
+virtual ground removes the input, so the signal passes through one integrator and the
+quantization noise through two. Each loop has a 2-bit flash quantizer of three StrongARM latches
+on a res_high_po ladder, and pulse-width-modulated res_high_po DACs switched at four times the
+sample rate between 0.3 V and 1.5 V. The conversion logic decodes both quantizers, drives the
+PWM DACs and combines the two codes into
+
+    y[n] = k1[n-1] - w (k2[n] - k2[n-1])
+
+where w estimates 1/a1, the reciprocal of the first loop's gain. w comes from a replica of the
+first integrator's time constant (cell rc_timer): the logic counts clock periods while a string
+of 103 resistor units of Rd1's size charges three plates of C1's size from t9 to t15, and sets
+w = N / (a1nom N0) with a1nom = 1.03 x 0.98 (the loop-gain nominal less the finite-bandwidth
+loss) and N0 = 50. An input selects the plain combiner (w = 1).
+
+Operating conditions
+--------------------
+
+========================  ==========================  =========================================
+Quantity                  Value                       Note
+========================  ==========================  =========================================
+Supply vdd                1.62 to 1.98 V              1.8 V typical
+Temperature               -20 to 85 C
+Clock clk                 24.576 MHz                  sample rate 6.144 MS/s, band 192 kHz
+Common mode vcm           0.9 V                       from the bench
+DAC rails vrefp, vrefn    1.5 V, 0.3 V                also the ladder's ends
+Input vin                 0.8 Vpp full scale          about vcm, through a 1 kOhm source
+Input resistance          58.0 to 80.1 kOhm           Rin with Rx, bench integrator1_loop
+========================  ==========================  =========================================
+
+Ports
+-----
+
+The converter is the subcircuit adc in ``spice/adc.spice``, with the conversion logic as
+SystemVerilog in ``rtl/`` (co-simulated in the whole-converter decks).
+
+==============  =========  ====================================================================
+Port            Direction  Function
+==============  =========  ====================================================================
+vdd, vss        supply     1.8 V supply and ground
+vin             input      analog input, 0.9 V +/- 0.4 V at full scale
+vcm             input      0.9 V common mode of both amplifiers
+vrefp, vrefn    input      DAC rails and ladder ends, 1.5 V and 0.3 V
+clk             input      24.576 MHz clock
+rst_n           input      asynchronous reset, active low, released on a rising clock edge
+plain           input      1 selects the plain combiner (w = 1)
+code0..code12   output     y, signed two's complement with eight fractional bits (-4.5 to 7.5)
+valid           output     high for one clock period while code holds a new sample
+w0..w9          output     w, unsigned with eight fractional bits, for monitoring
+==============  =========  ====================================================================
+
+The first valid code comes four samples after reset release, when the modulator has left the
+overload that it holds in reset. w holds its reset value, round(256 / a1nom) = 254 (0.992),
+until the first timer run ends, 1024 clock periods after reset release plus the run itself
+(about 290 samples). The timer then runs every 1024 clock periods.
+
+Results
+-------
+
+Every row of the specification at every corner. The model rows come from the real-number model
+(``model/adc_model.sv`` around the product's logic) with its parameters from block runs made at
+the same corner, in which integrator1 is the netlist extracted from its layout and every other
+block is its schematic. The transistor rows simulate the same netlists. Corners are tt (1.8 V,
+27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -20 C, res and cap high) and
+ff_cold (1.98 V, -20 C, res and cap low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 9 9 9 9 12 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench
+     - Source
+   * - Peak SNDR in 192 kHz, weighted combiner (dB)
+     - at least 50 (56 stretch)
+     - 59.13
+     - 56.53
+     - 57.02
+     - 62.09
+     - model
+     - model
+   * - Same, plain combiner, printed beside (dB)
+     -
+     - 59.17
+     - 49.83
+     - 51.78
+     - 52.73
+     - model
+     - model
+   * - DC code error under mismatch, worst of 30 samples (%FS)
+     - at most 1.5
+     - 0.621
+     -
+     -
+     -
+     - mismatch
+     - model, offset and ratios from block runs at tt_mm
+   * - Averaged DC code, model against transistors (%FS)
+     - at most 0.5
+     - 0.199
+     - 0.299
+     - 0.332
+     - 0.166
+     - dc
+     - model and transistors
+   * - DC code error at half scale (%FS)
+     - at most 1.5
+     - 0.256
+     - 0.422
+     - 0.389
+     - 0.124
+     - dc
+     - transistors
+   * - Power, supply and DAC rails, logic not included (mW)
+     - at most 3.0 at tt
+     - 0.872
+     - 0.715
+     - 0.546
+     - 1.111
+     - dc
+     - transistors
+   * - Margin from integrator 2's return after reset to the first averaged sample (samples)
+     - at least 2
+     - 4.45
+     - 7.49
+     - 4.49
+     - 6.50
+     - dc
+     - transistors
+   * - Integrator-1 amplifier UGB in its loop (MHz) (a)
+     - at least 35
+     - 59.6
+     - 46.5
+     - 47.4
+     - 75.3
+     - integrator1_loop
+     - transistors
+   * - Integrator-1 phase margin (deg) (a)
+     - at least 50
+     - 76.3
+     - 80.3
+     - 80.8
+     - 73.0
+     - integrator1_loop
+     - transistors
+   * - Amplifier 1 DC gain (dB) (a)
+     - at least 60
+     - 78.7
+     - 77.4
+     - 77.5
+     - 79.5
+     - integrator1_loop
+     - transistors
+   * - Input resistance, Rin with Rx (kOhm) (a)
+     - at least 50
+     - 68.8
+     - 80.1
+     - 76.1
+     - 58.0
+     - integrator1_loop
+     - transistors
+   * - Drawn integrator 1 alone, UGB (MHz) (a)
+     - at least 35
+     - 60.0
+     - 53.6
+     - 86.1
+     - 62.9
+     - integrator1_alone
+     - extracted integrator1
+   * - Integrator-2 amplifier UGB in its loop (MHz) (a)
+     - at least 35
+     - 61.8
+     - 47.0
+     - 44.8
+     - 82.6
+     - integrator2_loop
+     - transistors
+   * - Integrator-2 phase margin (deg) (a)
+     - at least 50
+     - 69.4
+     - 74.4
+     - 76.7
+     - 64.1
+     - integrator2_loop
+     - transistors
+   * - Amplifier 2 DC gain (dB) (a)
+     - at least 60
+     - 71.9
+     - 71.4
+     - 71.3
+     - 72.3
+     - integrator2_loop
+     - transistors
+   * - Bias settling from a 1 us supply ramp (us) (a)
+     - at most 5
+     - 0.88
+     - 1.08
+     - 1.12
+     - 1.00
+     - startup
+     - schematic
+   * - Comparator, latch and buffer path at 1 mV (ns) (a)
+     - at most 18
+     - 11.1
+     - 16.0
+     - 14.7
+     - 8.0
+     - quantizer_delay
+     - schematic
+   * - Kickback charge that depends on the decision (% of a full-scale sample charge) (b)
+     - at most 0.05
+     - 0.00028
+     - 0.00021
+     - 0.00031
+     - 0.00021
+     - kickback
+     - transistors
+   * - Integrator-2 swing at -3 dBFS, 186 kHz, stretch (V)
+     - at most 0.3
+     - 0.178
+     - 0.129
+     - 0.142
+     - 0.241
+     - swing
+     - transistors
+   * - Replica charge time against its R C (%)
+     - at most 3
+     - 1.95
+     - 1.75
+     - 1.99
+     - 1.50
+     - rc_timer
+     - schematic
+   * - Crossing search against a known loop gain (% error) (a)
+     - at most 0.1
+     - 0.0076
+     -
+     -
+     -
+     - loop_crossing
+     - none
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic_reset
+     - RTL
+   * - Failed checks of the logic testbench around the model
+     - 0
+     - 0 of 41,427
+     -
+     -
+     -
+     - logic_bench
+     - RTL and model
+   * - Routing violations of the logic
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic_flow
+     - OpenROAD, sky130hd
+   * - Setup slack, slow and fast corners, 5 % derate (ns)
+     - at least 0
+     - 0.643 (slow), 2.017 (fast)
+     -
+     -
+     -
+     - logic_flow
+     - OpenROAD, sky130hd
+   * - Hold slack, slow and fast corners, 5 % derate (ns)
+     - at least 0
+     - 0.344 (slow), 0.153 (fast)
+     -
+     -
+     -
+     - logic_flow
+     - OpenROAD, sky130hd
+
+The runs are ``signoff sim signoff/adc.toml BENCH --corner C`` on the sources of this release,
+except the rows marked (a), from the CI run of the commit fcd4229 on blocks and decks unchanged
+since, and (b), from the same run, whose deck has since gained the timer's ports, held idle.
+The mismatch row is the worst of 30 samples at tt_mm (``--samples 30``).
+
+Peak SNDR
+---------
+
+The peak SNDR is the lowest over three tones (16.0, 47.9 and 63.8 kHz, fixed bins) of the peak
+over input level. A grid of levels from -8 to 0 dBFS is run on records of 65536 codes with one
+noise seed, and each combiner's peak is then taken at its best level as the mean of three seeds
+on records of 262144 codes, which must agree within 0.5 dB. The records are coherent and start
+after the timer's first run. The plain figures combine the same runs' codes with w = 1.
+
+.. image:: sndr_level.png
+
+=========  ===================  ==================  ==========================
+Corner     Weighted (dB)        Plain (dB)          Level of the weighted peak
+=========  ===================  ==================  ==========================
+tt         59.13                59.17               0 dBFS, every tone
+ss_hot     56.53                49.83               0 dBFS, every tone
+ss_cold    57.02                51.78               0 dBFS, every tone
+ff_cold    62.09                52.73               -0.5 dBFS at 63.8 kHz
+=========  ===================  ==================  ==========================
+
+The figures come from the bench model at each corner (``signoff sim signoff/adc.toml model
+--corner C``). The three seeds at the peak spread over 0.02 to 0.29 dB. The model ran 52,117 to
+57,053 valid codes a second on one thread, with other runs on the machine.
+
+Model against transistors
+-------------------------
+
+SPECTRUM_TEXT
+
+.. image:: spectrum_tt.png
+
+Offset and mismatch
+-------------------
+
+The bench mismatch runs the block runs of stage 1 (offset, Rin, Rd1, Roff1 and Rx in one deck),
+the ladder and the six comparator trip points for each of 30 samples at tt_mm, then the model at
+plus and minus half scale. Figures that leave a 64-code average alone (quantizer delay, timer,
+DAC edges and driver resistance) take their tt values. Over the 30 samples:
+
+=====================================  =====================================
+Figure                                 Value
+=====================================  =====================================
+opamp1 input offset                    sigma 0.80 mV, mean -0.10 mV, worst 2.14 mV
+Rin/Rd1, Roff1/Rd1                     sigma 0.15 %, 0.10 %
+comparator trip points                 sigma 3.9 to 5.4 mV for the six latches
+DC code error, model                   worst 0.621 %FS, mean 0.223 %FS
+stage-1 static error, current balance  worst 0.578 %FS
+=====================================  =====================================
+
+The offset is untrimmed.
+
+.. image:: offsets.png
+
+R C timer
+---------
+
+The bench rc_timer (schematic) runs the cell on the ladder with its latch clock and switch
+driven through kit buffers, and compares the charge time between the taps with R C ln((vrefp -
+t9)/(vrefp - t15)) of a copy of the resistor string and plates measured in the same deck. The
+count is fixed in the logic with N0 = 50 at tt; the table's w is the logic's word in the model
+bench at the same corner, against 1/a1 from R and C alone (a1 = 2T / ((Rd1 + Ron) C1)).
+
+=========  ====  ==================  ==============  ========  ===================
+Corner     N     Charge time (ns)    Against R C     w         1/a1 from R and C
+=========  ====  ==================  ==============  ========  ===================
+tt         50    2034.4              +1.95 %         0.9922    1.0122
+ss_hot     65    2649.2              +1.75 %         1.2891    1.3209
+ss_cold    62    2522.8              +1.99 %         1.2305    1.2568
+ff_cold    37    1512.7              +1.50 %         0.7344    0.7614
+=========  ====  ==================  ==============  ========  ===================
+
+The constant part of the charge-time error, the node's own load, is part of N0. The loop's gain
+lies about 2 % below a1 from R and C because of the amplifier's finite bandwidth, which a1nom
+includes, and the extracted C1 reads about 4 % high, which the schematic replica does not
+follow.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the input-referred noise is an estimate from
+``.noise`` on the front end at its DC point: integrator 1 (extracted) in a DC loop through its
+DAC port, loaded by integrator 2, with the 1 kOhm source made noiseless. The model adds it as
+white noise at the source, with seeded samples.
+
+=========  ============================  =====================================
+Corner     Density (nV/sqrt(Hz))         In-band rms, 1 Hz to 192 kHz (uV)
+=========  ============================  =====================================
+tt         58.8                          25.8
+ss_hot     69.4                          30.4
+ss_cold    56.8                          24.9
+ff_cold    49.7                          21.8
+=========  ============================  =====================================
+
+At tt, Rin gives 40.5 % of the noise power, Rd1 38.1 %, Roff1 9.5 % and opamp1 11.6 % (its input
+pair 7.9 %). Against a full-scale sine (0.283 V rms) the tt figure bounds the SNR at 80.8 dB, so
+the peak SNDR is set by quantization noise and the stage-1 leak.
+
+Power
+-----
+
+=====================================  =======  =================================================
+Part                                   tt (mW)  Source
+=====================================  =======  =================================================
+modulator, supply and DAC rails        0.872    bench dc, transistors, 64 averaged samples
+conversion logic                       0.298    bench logic_flow, OpenSTA at tt_025C_1v80 on the
+                                                routed netlist with its own default activity
+total                                  1.170
+=====================================  =======  =================================================
+
+The logic's figure uses OpenSTA's default switching activity, since no activity file is set,
+and is likely high. The modulator draws 0.715, 0.546 and 1.111 mW at ss_hot, ss_cold and
+ff_cold. The power row of the specification (at most 3.0 mW at tt) is judged on the modulator.
+
+Layout
+------
+
+integrator1 is drawn by ``layout/integrator1.tcl`` (320.5 x 96.8 um): the input pair as eight
+10-finger units in ABBA BAAB order with dummies, the loads and class-AB sources in matched
+groups, a tap ring around each group, the resistors as equal res_high_po units spread through
+two rows with dummies, and C1 and the Miller capacitor as single MIM plates. Its DRC, LVS and
+extraction are signed off by ``signoff/integrator1.toml``.
+
+.. image:: integrator1_layout.png

@@ -1,0 +1,537 @@
+`timescale 1ns / 1fs
+
+module adc_model (
+    input  logic       sample_clk,
+    input  logic       pwm1,
+    input  logic       pwm1_n,
+    input  logic       pwm2,
+    input  logic       timer_discharge,
+    input  logic       timer_clock,
+    output logic       clk,
+    output logic [2:0] q1,
+    output logic [2:0] q2,
+    output logic       timer_low,
+    output logic       timer_high
+);
+
+    localparam real SAMPLE_RATE = 6.144e6;
+    localparam int  STEPS = 64;
+    localparam int  STEPS_PER_EDGE = 8;
+    localparam real STEP = 1.0 / (SAMPLE_RATE * STEPS);
+    localparam real NANOSECOND = 1e-9;
+    localparam real PI = 3.14159265358979323846;
+
+    // parameter file
+    string names [$] = '{
+        "vdd", "vcm", "vrefp", "vrefn", "source_ohm",
+        "rin1", "rd1", "roff1", "c1", "gain1", "ugb1", "offset1",
+        "ra2", "rx2", "rb2", "rd2", "roff2", "c2", "gain2", "ugb2", "offset2",
+        "out_low", "out_high", "t9", "t11", "t12", "t13", "t15",
+        "q1_trip_low", "q1_trip_mid", "q1_trip_high", "q2_trip_low", "q2_trip_mid", "q2_trip_high",
+        "quantizer_delay", "dac_delay", "dac_edge", "dac_ron_high", "dac_ron_low",
+        "timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay", "noise_density"
+    };
+    real value [string];
+
+    // copies for the step loop and the sampled blocks
+    real vcm, vrefp, vrefn, out_low, out_high, dac_delay, dac_edge, noise_sigma;
+    real ron_high, ron_low, timer_tau;
+    real q1_low, q1_middle, q1_high, q2_low, q2_middle, q2_high;
+    real timer_low_trip, timer_high_trip;
+    real quantizer_wait, timer_wait;
+
+    function automatic bit is_digit(byte character);
+        return character >= "0" && character <= "9";
+    endfunction
+
+    // plain decimal or scientific notation, nothing else
+    function automatic bit is_number(string text);
+        int position = 0;
+        int digits = 0;
+        if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+        while (position < text.len() && is_digit(text[position])) begin position++; digits++; end
+        if (position < text.len() && text[position] == ".") begin
+            position++;
+            while (position < text.len() && is_digit(text[position])) begin position++; digits++; end
+        end
+        if (digits == 0) return 0;
+        if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+            position++;
+            if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+            digits = 0;
+            while (position < text.len() && is_digit(text[position])) begin position++; digits++; end
+            if (digits == 0) return 0;
+        end
+        return position == text.len();
+    endfunction
+
+    function automatic real number(string text, string what);
+        real result;
+        if (!is_number(text)) $fatal(1, "%s: '%s' is not a number", what, text);
+        result = text.atoreal();
+        if (result - result != 0.0) $fatal(1, "%s: '%s' is not a finite number", what, text);
+        return result;
+    endfunction
+
+    typedef string words_t [$];
+
+    // $sscanf gives -1 when a line holds fewer words than asked for, so split by hand
+    function automatic words_t split(string text);
+        words_t words;
+        int start = -1;
+        for (int position = 0; position <= text.len(); position++) begin
+            bit blank = position == text.len() || text[position] inside {" ", "\t", "\n", "\r"};
+            if (!blank && start < 0) start = position;
+            if (blank && start >= 0) begin
+                words.push_back(text.substr(start, position - 1));
+                start = -1;
+            end
+        end
+        return words;
+    endfunction
+
+    // The simulator rebuilds a constant queue of strings at every use, so names are looked up in one copy.
+    function automatic bit known(string name, words_t listed);
+        foreach (listed[index]) if (listed[index] == name) return 1;
+        return 0;
+    endfunction
+
+    function automatic void read_parameters(string path);
+        int file;
+        int line_number = 0;
+        string line, body, name, text;
+        words_t words;
+        words_t listed = names;
+        // $fgets into a string reads nothing under Verilator, so read into a packed buffer
+        logic [8 * 1024 - 1:0] buffer;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "cannot open the parameter file %s", path);
+        while ($fgets(buffer, file) > 0) begin
+            line = string'(buffer);
+            line_number++;
+            body = line;
+            for (int position = 0; position < line.len(); position++) begin
+                if (line[position] == "#") begin
+                    body = line.substr(0, position - 1);
+                    break;
+                end
+            end
+            words = split(body);
+            if (words.size() == 0) continue;
+            if (words.size() != 2) $fatal(1, "%s:%0d: expected 'name value', got '%s'", path, line_number, body);
+            name = words[0];
+            text = words[1];
+            if (!known(name, listed)) $fatal(1, "%s:%0d: unknown parameter %s", path, line_number, name);
+            if (value.exists(name)) $fatal(1, "%s:%0d: %s is given twice", path, line_number, name);
+            value[name] = number(text, $sformatf("%s:%0d", path, line_number));
+        end
+        $fclose(file);
+        foreach (listed[index])
+            if (!value.exists(listed[index])) $fatal(1, "%s: parameter %s is missing", path, listed[index]);
+    endfunction
+
+    function automatic real plusarg_number(string name, real fallback, bit needed);
+        string text;
+        if (!$value$plusargs({name, "=%s"}, text)) begin
+            if (needed) $fatal(1, "plusarg +%s= is missing", name);
+            return fallback;
+        end
+        return number(text, {"+", name});
+    endfunction
+
+    // source: vcm plus a DC level, or a sine of a whole number of cycles in count samples
+    bit  sine;
+    real level, amplitude;
+    longint unsigned cycles, count;
+
+    // sine phase in units of 2 pi / (count * STEPS), wrapped at each whole cycle
+    longint unsigned period_steps, phase_step, phase_index = 0;
+    real period_real, omega;
+
+    function automatic void choose_source();
+        bit dc_given = $test$plusargs("dc=");
+        bit sine_given = $test$plusargs("amplitude=");
+        if (dc_given == sine_given) $fatal(1, "give either +dc=V or +amplitude=V with +cycles=N +count=M");
+        sine = sine_given;
+        if (sine) begin
+            amplitude = plusarg_number("amplitude", 0, 1);
+            cycles = longint'(plusarg_number("cycles", 0, 1));
+            count = longint'(plusarg_number("count", 0, 1));
+            if (count < 1) $fatal(1, "+count= must be at least 1");
+        end else begin
+            level = plusarg_number("dc", 0, 1);
+        end
+    endfunction
+
+    // seeded noise, splitmix64 into Box-Muller
+    longint unsigned random_state;
+    real spare;
+    bit  spare_ready = 0;
+
+    function automatic real uniform();
+        longint unsigned mixed;
+        random_state += 64'h9e37_79b9_7f4a_7c15;
+        mixed = random_state;
+        mixed = (mixed ^ (mixed >> 30)) * 64'hbf58_476d_1ce4_e5b9;
+        mixed = (mixed ^ (mixed >> 27)) * 64'h94d0_49bb_1331_11eb;
+        mixed = mixed ^ (mixed >> 31);
+        return (real'(mixed >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function automatic real gaussian();
+        real radius, angle;
+        if (spare_ready) begin
+            spare_ready = 0;
+            return spare;
+        end
+        radius = $sqrt(-2.0 * $ln(uniform()));
+        angle = 2.0 * PI * uniform();
+        spare = radius * $sin(angle);
+        spare_ready = 1;
+        return radius * $cos(angle);
+    endfunction
+
+    // two integrators, four states: output and capacitor voltage (output less virtual ground) of each
+    localparam int STATES = 4;
+    localparam int SOURCE = 0, DAC1 = 1, DAC1C = 2, DAC2 = 3, ONE = 4;
+    localparam int INPUTS = 5;
+    localparam int ORDER = STATES + INPUTS;
+    localparam int PORT_STATES = 8;
+
+    typedef real state_t [STATES];
+    typedef real drive_t [INPUTS];
+    typedef real square_t [ORDER][ORDER];
+
+    state_t state;
+    real transition [PORT_STATES][STATES][STATES];
+    real response [PORT_STATES][STATES][INPUTS];
+
+    // resistance of a DAC port with its driver, at vrefp (high) or vrefn
+    function automatic real port_conductance(real resistor, bit high);
+        return 1.0 / (resistor + (high ? ron_high : ron_low));
+    endfunction
+
+    // The DAC inputs are the port currents into a virtual ground held at 0 V, mean v g over the
+    // step, so the conductance term -g vg stays in the matrix. ports holds each port's rail.
+    function automatic state_t slope(state_t x, drive_t drive, int ports);
+        state_t rate;
+        real one = drive[ONE];
+        real ground1 = x[0] - x[1];
+        real ground2 = x[2] - x[3];
+        real g_source = 1.0 / value["source_ohm"];
+        real g_in1 = 1.0 / value["rin1"];
+        real g_x2 = 1.0 / value["rx2"];
+        real g_dac1 = port_conductance(value["rd1"], ports[0]);
+        real g_dac1c = port_conductance(value["rb2"], ports[1]);
+        real g_dac2 = port_conductance(value["rd2"], ports[2]);
+        real tau1 = value["gain1"] / (2.0 * PI * value["ugb1"]);
+        real tau2 = value["gain2"] / (2.0 * PI * value["ugb2"]);
+        real vcm = value["vcm"] * one;
+        real vrefn = value["vrefn"] * one;
+        real node, into1, into2;
+
+        // vin node shared by rin1, rx2 and the source
+        node = (g_source * drive[SOURCE] + g_in1 * ground1 + g_x2 * ground2) / (g_source + g_in1 + g_x2);
+
+        // currents into each virtual ground
+        into1 = g_in1 * (node - ground1) + drive[DAC1] - g_dac1 * ground1 + (vrefn - ground1) / value["roff1"];
+        into2 = (x[0] - ground2) / value["ra2"] + g_x2 * (node - ground2)
+              + drive[DAC1C] - g_dac1c * ground2 + drive[DAC2] - g_dac2 * ground2
+              + (vrefn - ground2) / value["roff2"];
+
+        // one-pole amplifiers and the inverting integrators
+        rate[0] = (value["gain1"] * (vcm + value["offset1"] * one - ground1) - (x[0] - vcm)) / tau1;
+        rate[1] = -into1 / value["c1"];
+        rate[2] = (value["gain2"] * (vcm + value["offset2"] * one - ground2) - (x[2] - vcm)) / tau2;
+        rate[3] = -into2 / value["c2"];
+        return rate;
+    endfunction
+
+    function automatic square_t product(square_t left, square_t right);
+        square_t result;
+        for (int row = 0; row < ORDER; row++)
+            for (int column = 0; column < ORDER; column++) begin
+                result[row][column] = 0.0;
+                for (int inner = 0; inner < ORDER; inner++)
+                    result[row][column] += left[row][inner] * right[inner][column];
+            end
+        return result;
+    endfunction
+
+    // scaling and squaring with a Taylor series
+    function automatic square_t exponential(square_t matrix);
+        square_t result, term;
+        real norm = 0.0;
+        int squarings = 0;
+        for (int row = 0; row < ORDER; row++) begin
+            real sum = 0.0;
+            for (int column = 0; column < ORDER; column++) sum += matrix[row][column] < 0 ? -matrix[row][column] : matrix[row][column];
+            if (sum > norm) norm = sum;
+        end
+        while (norm > 0.25) begin
+            norm /= 2.0;
+            squarings++;
+        end
+        for (int row = 0; row < ORDER; row++)
+            for (int column = 0; column < ORDER; column++) begin
+                matrix[row][column] /= 2.0 ** squarings;
+                result[row][column] = row == column ? 1.0 : 0.0;
+                term[row][column] = result[row][column];
+            end
+        for (int power = 1; power <= 18; power++) begin
+            term = product(term, matrix);
+            for (int row = 0; row < ORDER; row++)
+                for (int column = 0; column < ORDER; column++) begin
+                    term[row][column] /= power;
+                    result[row][column] += term[row][column];
+                end
+        end
+        repeat (squarings) result = product(result, result);
+        return result;
+    endfunction
+
+    // Exact update over one step for inputs held over it, from exp([[A, B], [0, 0]] h),
+    // one for each combination of the three ports' rails.
+    function automatic void discretise();
+        state_t zero_state = '{default: 0.0};
+        drive_t zero_drive = '{default: 0.0};
+        for (int ports = 0; ports < PORT_STATES; ports++) begin
+            square_t augmented = '{default: '{default: 0.0}};
+            square_t exact;
+            for (int column = 0; column < STATES; column++) begin
+                state_t unit = zero_state;
+                state_t rate;
+                unit[column] = 1.0;
+                rate = slope(unit, zero_drive, ports);
+                for (int row = 0; row < STATES; row++) augmented[row][column] = rate[row] * STEP;
+            end
+            for (int column = 0; column < INPUTS; column++) begin
+                drive_t unit = zero_drive;
+                state_t rate;
+                unit[column] = 1.0;
+                rate = slope(zero_state, unit, ports);
+                for (int row = 0; row < STATES; row++) augmented[row][STATES + column] = rate[row] * STEP;
+            end
+            exact = exponential(augmented);
+            for (int row = 0; row < STATES; row++) begin
+                for (int column = 0; column < STATES; column++) transition[ports][row][column] = exact[row][column];
+                for (int column = 0; column < INPUTS; column++) response[ports][row][column] = exact[row][STATES + column];
+            end
+        end
+    endfunction
+
+    // DAC ports: linear edge of dac_edge centred dac_delay after the pwm edge, driver
+    // resistance switching at mid-swing
+    typedef struct {
+        real resistor;
+        real from_level, to_level;
+        real from_conductance, to_conductance;
+        bit  from_high, to_high;
+        real middle;
+    } port_t;
+
+    port_t port [3];
+
+    function automatic void set_port(int index, real resistor, bit high);
+        port[index].resistor = resistor;
+        port[index].to_high = high;
+        port[index].to_level = high ? vrefp : vrefn;
+        port[index].to_conductance = port_conductance(resistor, high);
+        port[index].from_high = port[index].to_high;
+        port[index].from_level = port[index].to_level;
+        port[index].from_conductance = port[index].to_conductance;
+        port[index].middle = -1.0;
+    endfunction
+
+    function automatic void drive_port(int index, bit high, real time_now);
+        if (high == port[index].to_high) return;
+        port[index].from_high = port[index].to_high;
+        port[index].from_level = port[index].to_level;
+        port[index].from_conductance = port[index].to_conductance;
+        port[index].to_high = high;
+        port[index].to_level = high ? vrefp : vrefn;
+        port[index].to_conductance = port_conductance(port[index].resistor, high);
+        port[index].middle = time_now + dac_delay;
+    endfunction
+
+    // integral of the edge's 0 to 1 ramp from minus infinity to time_point
+    function automatic real ramp_area(real middle, real time_point);
+        real duration = dac_edge;
+        real start = middle - duration / 2.0;
+        if (time_point <= start) return 0.0;
+        if (duration > 0.0 && time_point < start + duration) return (time_point - start) ** 2 / (2.0 * duration);
+        return time_point - middle;
+    endfunction
+
+    // ports go by index, since a port_t argument is copied at every call
+    function automatic real level_area(int index, real first, real last);
+        return port[index].from_level * (last - first)
+             + (port[index].to_level - port[index].from_level)
+             * (ramp_area(port[index].middle, last) - ramp_area(port[index].middle, first));
+    endfunction
+
+    // mean of v g over the step, so the ramp's charge is exact
+    function automatic real port_current(int index, real first, real last);
+        real middle = port[index].middle;
+        real split = middle < first ? first : middle > last ? last : middle;
+        return (port[index].from_conductance * level_area(index, first, split)
+              + port[index].to_conductance * level_area(index, split, last)) / (last - first);
+    endfunction
+
+    function automatic bit port_high(int index, real time_point);
+        return time_point >= port[index].middle ? port[index].to_high : port[index].from_high;
+    endfunction
+
+    // source over the step, with its noise
+    // noise_density is an estimate from .noise, since ngspice has no periodic noise analysis.
+    function automatic real source_mean();
+        real noise = noise_sigma * gaussian();
+        real phase;
+        if (!sine) return vcm + level + noise;
+        phase = 2.0 * PI * real'(phase_index) / period_real;
+        phase_index += phase_step;
+        if (phase_index >= period_steps) phase_index -= period_steps;
+        return vcm + amplitude * ($cos(phase) - $cos(phase + omega)) / omega + noise;
+    endfunction
+
+    longint unsigned step_index = 0;
+
+    function automatic real now();
+        return real'(step_index) * STEP;
+    endfunction
+
+    function automatic real clip(real voltage);
+        if (voltage < out_low) return out_low;
+        if (voltage > out_high) return out_high;
+        return voltage;
+    endfunction
+
+    // one step from now, with the ports as drive_port set them at the last clock edge
+    function automatic void advance();
+        real first = now();
+        real last = first + STEP;
+        drive_t drive;
+        state_t next;
+        int ports;
+
+        drive[SOURCE] = source_mean();
+        drive[DAC1] = port_current(0, first, last);
+        drive[DAC1C] = port_current(1, first, last);
+        drive[DAC2] = port_current(2, first, last);
+        drive[ONE] = 1.0;
+        ports = {29'd0, port_high(2, last), port_high(1, last), port_high(0, last)};
+
+        for (int row = 0; row < STATES; row++) begin
+            next[row] = 0.0;
+            for (int column = 0; column < STATES; column++) next[row] += transition[ports][row][column] * state[column];
+            // five inputs, one more than --unroll-count unrolls
+            /*verilator unroll_full*/
+            for (int column = 0; column < INPUTS; column++) next[row] += response[ports][row][column] * drive[column];
+        end
+        next[0] = clip(next[0]);
+        next[2] = clip(next[2]);
+        state = next;
+        step_index++;
+    endfunction
+
+    // time base and clock, the clock edges on step boundaries
+    // Each wait runs to the edge's own time, so the simulator's femtosecond rounding never
+    // accumulates against now(). The steps between two edges run in one wake-up, since the
+    // pwm ports they read change only on clock edges.
+    initial begin
+        string path;
+        real seed;
+        if (!$value$plusargs("params=%s", path)) $fatal(1, "plusarg +params= is missing");
+        read_parameters(path);
+        choose_source();
+        if (sine) begin
+            period_steps = count * STEPS;
+            phase_step = cycles % period_steps;
+            period_real = real'(count) * STEPS;
+            omega = 2.0 * PI * real'(cycles) / period_real;
+        end
+        seed = plusarg_number("seed", 1, 0);
+        random_state = longint'(seed);
+        if (value["dac_delay"] < value["dac_edge"] / 2.0 || value["dac_edge"] < 0.0)
+            $fatal(1, "the DAC edge must start after the pwm edge: dac_delay at least dac_edge / 2");
+        vcm = value["vcm"];
+        vrefp = value["vrefp"];
+        vrefn = value["vrefn"];
+        out_low = value["out_low"];
+        out_high = value["out_high"];
+        dac_delay = value["dac_delay"];
+        dac_edge = value["dac_edge"];
+        noise_sigma = value["noise_density"] * $sqrt(1.0 / (2.0 * STEP));
+        ron_high = value["dac_ron_high"];
+        ron_low = value["dac_ron_low"];
+        timer_tau = value["timer_tau"];
+        q1_low = value["t9"] + value["q1_trip_low"];
+        q1_middle = value["t12"] + value["q1_trip_mid"];
+        q1_high = value["t15"] + value["q1_trip_high"];
+        q2_low = value["t11"] + value["q2_trip_low"];
+        q2_middle = value["t12"] + value["q2_trip_mid"];
+        q2_high = value["t13"] + value["q2_trip_high"];
+        timer_low_trip = value["t9"] + value["timer_trip_low"];
+        timer_high_trip = value["t15"] + value["timer_trip_high"];
+        quantizer_wait = value["quantizer_delay"] / NANOSECOND;
+        timer_wait = value["timer_delay"] / NANOSECOND;
+        discretise();
+
+        set_port(0, value["rd1"], 1'b1);
+        set_port(1, value["rb2"], 1'b0);
+        set_port(2, value["rd2"], 1'b1);
+        state = '{vcm, 0.0, vcm, 0.0};
+        q1 = 3'b000;
+        q2 = 3'b000;
+        timer_low = 1'b0;
+        timer_high = 1'b0;
+        clk = 1'b0;
+
+        forever begin
+            #((now() + STEPS_PER_EDGE * STEP) / NANOSECOND - $realtime);
+            drive_port(0, !pwm1, now());
+            drive_port(1, !pwm1_n, now());
+            drive_port(2, !pwm2, now());
+            repeat (STEPS_PER_EDGE) advance();
+            clk = !clk;
+        end
+    end
+
+    // quantizers: q high while the output lies below tap plus trip
+    function automatic logic [2:0] thermometer(real voltage, real low, real middle, real high);
+        return {voltage < high, voltage < middle, voltage < low};
+    endfunction
+
+    always @(posedge sample_clk) begin
+        q1 <= #(quantizer_wait) thermometer(state[0], q1_low, q1_middle, q1_high);
+        q2 <= #(quantizer_wait) thermometer(state[2], q2_low, q2_middle, q2_high);
+    end
+
+    // rc_timer replica, charging from vrefn toward vrefp once the switch opens
+    real opened = -1.0;
+    real low_crossing, high_crossing;
+
+    function automatic real crossing(real threshold);
+        real span = vrefp - vrefn;
+        if (threshold <= vrefn) return opened;
+        if (threshold >= vrefp) return 1e30;
+        return opened + timer_tau * $ln(span / (vrefp - threshold));
+    endfunction
+
+    function automatic real replica(real time_point);
+        if (timer_discharge) return vrefn;
+        return vrefp - (vrefp - vrefn) * $exp(-(time_point - opened) / timer_tau);
+    endfunction
+
+    always @(negedge timer_discharge) begin
+        opened = now();
+        low_crossing = crossing(timer_low_trip);
+        high_crossing = crossing(timer_high_trip);
+    end
+
+    always @(posedge timer_clock) begin
+        timer_low <= #(timer_wait) replica(now()) > timer_low_trip;
+        timer_high <= #(timer_wait) replica(now()) > timer_high_trip;
+    end
+
+endmodule

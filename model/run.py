@@ -1,0 +1,118 @@
+"""Runs of the real-number model of the modulator around the logic (build/model/model)."""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+BINARY = ROOT / "build/model/model"
+OUTPUT = "codes.txt"
+PARAMETERS = "model.params"
+FRACTION = 256
+
+
+class ModelFailed(RuntimeError):
+    pass
+
+
+def read_parameters(path):
+    """name value pairs of a parameter file, '#' starting a comment."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelFailed(f"{path}: no such file")
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            name, text = words
+            parameters[name] = float(text)
+        except ValueError:
+            raise ModelFailed(f"{path}:{number}: cannot read '{line.strip()}'") from None
+    return parameters
+
+
+def write_parameters(path, parameters):
+    lines = [f"{name} {float(value):.17g}" for name, value in parameters.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def source_arguments(dc, amplitude, cycles, count):
+    if (dc is None) == (amplitude is None):
+        raise ValueError("give either a DC level or a sine amplitude")
+    if dc is not None:
+        return [f"+dc={dc:.17g}"]
+    if cycles is None or count is None:
+        raise ValueError("a sine needs its cycles and count")
+    return [f"+amplitude={amplitude:.17g}", f"+cycles={int(cycles)}", f"+count={int(count)}"]
+
+
+def read_codes(path, wanted):
+    """y and weight in code units, k1 and k2, one row per valid code."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelFailed(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        try:
+            values = [int(word) for word in line.split()]
+        except ValueError:
+            raise ModelFailed(f"{path}:{number}: '{line.strip()}' is not four integers") from None
+        if len(values) != 4:
+            raise ModelFailed(f"{path}:{number}: '{line.strip()}' is not four integers")
+        rows.append(values)
+    if len(rows) < wanted:
+        raise ModelFailed(f"{path} holds {len(rows)} codes, {wanted} wanted")
+    table = np.array(rows[:wanted], dtype=float)
+    return {
+        "y": table[:, 0] / FRACTION,
+        "weight": table[:, 1] / FRACTION,
+        "k1": table[:, 2],
+        "k2": table[:, 3],
+    }
+
+
+def run(folder, parameters, codes, dc=None, amplitude=None, cycles=None, count=None,
+        seed=1, plain=False, binary=BINARY, minutes=10):
+    """Run the model in folder on a parameter dict and return its first codes.
+
+    dc is the source's level above vcm in volts; a sine has amplitude in volts peak and
+    cycles in count samples. The record starts at the first valid code after reset.
+    """
+    binary = Path(binary)
+    if not binary.is_file():
+        raise ModelFailed(f"{binary} is missing; run make model first")
+    if codes < 1:
+        raise ValueError("ask for at least one code")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_parameters(folder / PARAMETERS, parameters)
+    (folder / OUTPUT).unlink(missing_ok=True)
+    command = [
+        str(binary.resolve()),
+        f"+params={PARAMETERS}",
+        f"+out={OUTPUT}",
+        f"+codes={int(codes)}",
+        *source_arguments(dc, amplitude, cycles, count),
+        f"+seed={int(seed)}",
+        f"+plain={int(bool(plain))}",
+    ]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise ModelFailed(f"the model ran past {minutes} minutes in {folder}") from None
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        raise ModelFailed(f"the model failed in {folder}: {lines[0] if lines else 'exit ' + str(done.returncode)}")
+    return read_codes(folder / OUTPUT, codes)
+
+
+def amplitude_volts(dbfs, full_scale=0.4):
+    """Sine amplitude at the source in volts peak; 0 dBFS is 0.4 V peak."""
+    return full_scale * math.pow(10, dbfs / 20)

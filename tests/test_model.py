@@ -1,0 +1,109 @@
+import stat
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import sinc2
+from measure.combine import combine
+from measure.sndr import sndr_db
+from model import cascade, run
+
+NOMINAL = Path(__file__).parent / "cases" / "model_tt.params"
+COUNT = 4096
+CYCLES = 11
+SETTLE = 64
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return run.read_parameters(NOMINAL)
+
+
+@pytest.mark.parametrize("level", [0.2, -0.2])
+def test_dc_at_half_scale(tmp_path, nominal, level):
+    codes = run.run(tmp_path, nominal, sinc2.SETTLE + sinc2.COUNT, dc=level)
+    assert abs(sinc2.error_pct(codes["y"], nominal["vcm"] + level)) < 0.5
+
+
+def cascade_sndr(weight):
+    x = cascade.sine(-3.0, COUNT, CYCLES, SETTLE + COUNT + 1)
+    k1, k2 = cascade.run(x, 1.03, 1.2)
+    return sndr_db(combine(k1[0], k2[0], weight)[-COUNT:])
+
+
+@pytest.mark.parametrize("plain", [True, False])
+def test_sine_sndr_follows_the_cascade(tmp_path, nominal, plain):
+    codes = run.run(tmp_path, nominal, COUNT, amplitude=run.amplitude_volts(-3.0), cycles=CYCLES, count=COUNT, plain=plain)
+    expected = cascade_sndr(1.0 if plain else 1 / 1.03)
+    assert sndr_db(codes["y"]) == pytest.approx(expected, abs=3.0)
+
+
+def test_each_row_holds_the_codes_of_its_y(tmp_path, nominal):
+    codes = run.run(tmp_path, nominal, 256, amplitude=run.amplitude_volts(-1.0), cycles=5, count=256)
+    expected = codes["k1"][:-1] - codes["weight"][1:] * np.diff(codes["k2"])
+    assert np.array_equal(codes["y"][1:], expected)
+    assert np.ptp(codes["k2"]) > 1
+
+
+@pytest.mark.parametrize("change", ["missing", "unknown", "infinite"])
+def test_a_bad_parameter_fails(tmp_path, nominal, change):
+    parameters = dict(nominal)
+    if change == "missing":
+        del parameters["c1"]
+    elif change == "unknown":
+        parameters["c3"] = 1e-12
+    else:
+        parameters["rd1"] = float("inf")
+    with pytest.raises(run.ModelFailed):
+        run.run(tmp_path, parameters, 16, dc=0.0)
+
+
+def test_a_garbled_parameter_file_fails(tmp_path, nominal, monkeypatch):
+    text = NOMINAL.read_text().replace("rd1 98.03e3", "rd1 98.03k")
+    monkeypatch.setattr(run, "write_parameters", lambda path, parameters: Path(path).write_text(text))
+    with pytest.raises(run.ModelFailed):
+        run.run(tmp_path, nominal, 16, dc=0.0)
+
+
+def test_seed_sets_the_noise(tmp_path, nominal):
+    def record(folder, seed):
+        return run.run(tmp_path / folder, nominal, 512, amplitude=run.amplitude_volts(-6.0), cycles=7, count=512, seed=seed)["y"]
+
+    first, again, other = record("first", 1), record("again", 1), record("other", 2)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def stand_in(folder, script):
+    """An executable that stands in for the model binary."""
+    path = folder / "stand_in"
+    path.write_text("#!/bin/sh\n" + script + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return path
+
+
+@pytest.mark.parametrize("script", [
+    "exit 0",
+    "printf '# y weight k1 k2\\n256 254 1 1\\n' > codes.txt",
+    "printf '256 254 1 1\\n256 254 one 1\\n' > codes.txt",
+    "printf '256 254 1 1\\n256 254 1\\n' > codes.txt",
+    "printf '256 254 1 1\\n256 254 1 1\\n' > codes.txt; exit 1",
+])
+def test_a_failed_run_or_short_output_fails(tmp_path, nominal, script):
+    binary = stand_in(tmp_path, script)
+    with pytest.raises(run.ModelFailed):
+        run.run(tmp_path / "run", nominal, 2, dc=0.0, binary=binary)
+
+
+def test_a_missing_binary_fails(tmp_path, nominal):
+    with pytest.raises(run.ModelFailed):
+        run.run(tmp_path, nominal, 2, dc=0.0, binary=tmp_path / "nothing")
+
+
+def test_the_stand_in_reads_back(tmp_path, nominal):
+    binary = stand_in(tmp_path, "printf '# y weight k1 k2\\n-512 254 1 3\\n256 254 1 1\\n' > codes.txt")
+    codes = run.run(tmp_path / "run", nominal, 2, dc=0.0, binary=binary)
+    assert codes["y"].tolist() == [-2.0, 1.0]
+    assert codes["weight"][0] == pytest.approx(254 / 256)
+    assert codes["k2"].tolist() == [3.0, 1.0]
