@@ -31,10 +31,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 build/xschem/integrator1.spice: xschem/opamp1.sch xschem/opamp1.sym
 build/xschem/integrator2.spice: xschem/opamp.sch xschem/opamp.sym
 
-# every configuration runs, and any failed one fails the target
+# Every configuration runs, side by side, and any failed one fails the target. Each run's
+# output goes to its own log, printed whole once all have ended.
 test: all
 	$(PYTHON) -m pytest -q
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/test && rm -f build/test/*.log
+	@pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/test/*.log; exit $$status
 
 sim: all
 	signoff sim signoff/adc.toml sine --corner tt
