@@ -322,7 +322,16 @@ The figures come from the bench model at each corner (``signoff sim signoff/adc.
 Model against transistors
 -------------------------
 
-SPECTRUM_TEXT
+``make sim`` converts a -6 dBFS sine at 51.0 kHz (17 cycles in 2048 codes, the odd bin nearest
+48 kHz) at tt through the whole converter on transistors (integrator1 extracted, the other
+blocks schematic, the logic in d_cosim) and through the model with its own block runs at tt, both
+from the 320th code on, after the timer's first run. The transistors give an SNDR of 51.0 dB
+(7575.1 s of ngspice CPU time for 3,106,642 transient iterations and 755,861 time points, with
+other runs on the machine) and the model 52.0 dB. The records hold 64 bins in 192 kHz, so both
+figures are coarse. The whole converter's timer counted 49 (w = 0.9727) where the replica's own
+bench and the model count 50 (w = 0.9922); the cause was not traced. The model half of that run
+stopped on a renamed function and was run again on the saved transistor record
+(``benches/sine.py --model-only``).
 
 .. image:: spectrum_tt.png
 

@@ -239,6 +239,12 @@ Slack lines out of order in OpenSTA
    prefixed slack lines never appeared. flow/report.py reads OpenSTA's own "worst slack max"
    and "worst slack min" lines and needs exactly one of each.
 
+Flow stopped at the first ABC pass in an empty shell
+   In a clean clone run with ``env -i`` and an empty HOME, as CI runs, Yosys and yosys-abc sat
+   idle for 20 minutes at the first ABC pass, each waiting on the other's pipe. LANG alone and
+   TERM=dumb left it hanging, and TERM=xterm let the same flow route in about two minutes, so
+   ``make flow`` sets TERM=xterm.
+
 Real-number model and block runs
 --------------------------------
 

@@ -157,7 +157,18 @@ alone at most 0.578 %FS. Each sample took 34 to 54 s of ngspice CPU time.
 
 ![Offset spread](doc/offsets.png)
 
-SPECTRUM_TEXT
+`make sim` converts a -6 dBFS sine at 51.0 kHz (17 cycles in 2048 codes, the odd bin nearest
+48 kHz) at tt through the whole converter on transistors (integrator1 extracted, the other
+blocks schematic, the logic in d_cosim) and through the model with its own block runs at tt, both
+from the 320th code on, after the timer's first run. The transistors give an SNDR of 51.0 dB
+(7575.1 s of ngspice CPU time for 3,106,642 transient iterations and 755,861 time points, with
+other runs on the machine) and the model 52.0 dB. The records hold 64 bins in 192 kHz, so both
+figures are coarse. The whole converter's timer counted 49 (w = 0.9727) where the replica's own
+bench and the model count 50 (w = 0.9922); the cause was not traced. The model half of that run
+stopped on a renamed function and was run again on the saved transistor record
+(`benches/sine.py --model-only`).
+
+![Spectra at tt](doc/spectrum_tt.png)
 
 The discrete-time choice of the loop gains is in `doc/coefficients.rst` and the proof of the
 weighted combiner in `doc/combiner.rst` (design calculations on the ideal cascade, not sign-off
@@ -178,7 +189,7 @@ Netgen, KLayout, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD with OpenSTA an
 OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 with venv, the
 SKY130 PDK under `$PDK_ROOT` (default /opt/pdk, with PDK defaulting to sky130A) and `signoff`.
 The Python packages of `requirements.txt` are installed by make into `build/venv`. `.ci/run`
-runs `make test`. `make sim` runs about 90 CPU-minutes of ngspice.
+runs `make test`. `make sim` runs about two CPU-hours of ngspice.
 
 Other targets: `make layout` draws integrator1 into `build/layout/`, `make layout-image`
 renders `doc/integrator1_layout.png` from it, `make model` builds the model and the logic
