@@ -65,9 +65,9 @@ while j < count
   reset
   save xmod.v1 xmod.xint1.vg xmod.v2
 * step caps of 0.05 and 0.02 ns agree within 1 % on the charge, 0.2 ns reads 10 % low
-  tran 0.05n 1.02u 0 0.05n
+  tran 0.05n 0.72u 0 0.05n
 
-* Whole periods 1 to 4, each against the quiet vg just before its sample edge. The
+* Whole periods 1 and 2, each against the quiet vg just before its sample edge. The
 * measures work on vg less its value before the clock starts, since a measure keeps
 * six digits and vg itself would round the area away.
   let tq = start - 1n
@@ -79,7 +79,7 @@ while j < count
   let excursion = v(xmod.xint1.vg) - quiet
   let area = 0
   let n = 1
-  while n < 5
+  while n < 3
     let te = start + n * period
     let ta = te - 3n
     let tb = te - 0.5n
@@ -95,7 +95,7 @@ while j < count
     let area = area + swept - base * period
     let n = n + 1
   end
-  let here = 100 * weight * area / 4 / full_scale
+  let here = 100 * weight * area / 2 / full_scale
   let charge[j] = here
   let v1_end = v(xmod.v1)[length(v(xmod.v1)) - 1]
   let v2_end = v(xmod.v2)[length(v(xmod.v2)) - 1]

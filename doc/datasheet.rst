@@ -8,7 +8,7 @@ virtual ground removes the input, so the signal passes through one integrator an
 quantization noise through two. Each loop has a 2-bit flash quantizer of three StrongARM latches
 on a res_high_po ladder, and pulse-width-modulated res_high_po DACs switched at four times the
 sample rate between 0.3 V and 1.5 V. The conversion logic decodes both quantizers, drives the
-PWM DACs and combines the two codes into
+PWM DACs and combines the two codes into::
 
     y[n] = k1[n-1] - w (k2[n] - k2[n-1])
 
@@ -292,7 +292,8 @@ ff_cold (1.98 V, -20 C, res and cap low).
 
 The runs are ``signoff sim signoff/adc.toml BENCH --corner C`` on the sources of this release,
 except the rows marked (a), from the CI run of the commit fcd4229 on blocks and decks unchanged
-since, and (b), from the same run, whose deck has since gained the timer's ports, held idle.
+since, and (b), from the same run, whose deck has since gained the timer's ports, held idle, and
+integrates two periods in place of four to fit CI's time (0.00027 % at tt on the new deck).
 The mismatch row is the worst of 30 samples at tt_mm (``--samples 30``).
 
 Peak SNDR

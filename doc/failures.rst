@@ -245,6 +245,12 @@ Flow stopped at the first ABC pass in an empty shell
    TERM=dumb left it hanging, and TERM=xterm let the same flow route in about two minutes, so
    ``make flow`` sets TERM=xterm.
 
+CI over 30 minutes
+   The first clean-clone CI run with the model took 31.6 minutes: the kickback bench, 14
+   CPU-minutes a corner, was dispatched last, after every bench of a locked row. Its deck now
+   integrates two periods in place of four (0.00027 % at tt against 0.00028 %), and its row comes
+   first among the project's own rows.
+
 Real-number model and block runs
 --------------------------------
 

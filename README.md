@@ -56,7 +56,8 @@ extracted integrator1.
 The runs are `signoff sim signoff/adc.toml BENCH --corner C` on the sources of this commit
 (logs under the run folder's `spec/BENCH/CORNER/`), except the rows marked (a), which come from
 the `.ci/run` of the commit fcd4229 on blocks and decks that have not changed since, and the
-kickback row (b), from the same run, whose deck has since gained the timer's ports, held idle.
+kickback row (b), from the same run, whose deck has since gained the timer's ports, held idle,
+and integrates two periods in place of four to fit CI's time (0.00027 % at tt on the new deck).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
