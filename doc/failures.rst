@@ -285,6 +285,14 @@ Model bench named model.py
    benches/model.py put the folder benches/ first on the module path, so ``from model import
    run`` found the bench itself. The bench is benches/sndr_peak.py.
 
+Capacitor check failed on 7 of 30 mismatch samples
+   The block runs measure C1 from the resistor currents into the virtual ground against the
+   voltage across it at 1 kHz, and refused a current more than 1 % off quadrature. In the
+   extracted integrator the resistor bodies couple to the output by a few fF, and with the output
+   swinging about 10^4 times the virtual ground that current reaches the port sensors: mismatch
+   samples read up to 1.4 degrees and a C1 0.7 % apart. The check now allows 2 degrees, which a
+   current 5 % resistive still fails.
+
 Loop decks of the block runs took 105 s each
    Every operating point, 61 sweep points among them, ran dynamic gmin stepping at about 1,100
    iterations. Source stepping alone (``.options noopiter gminsteps=0``) reaches the same point
