@@ -223,11 +223,19 @@ def recovery(time, values, centre, half_width, start):
 
 
 def power_mw(folder, start, stop):
-    """Mean power from the supply and both DAC rails over a window."""
+    """Mean power from the supply and both DAC rails over a window.
+
+    Each rail counts with its magnitude, since vrefn sinks the current of the ladder, the DACs
+    and the re-centering resistors that vrefp and vdd deliver.
+    """
     data = table(folder / "supplies.txt", ["vdd", "ivdd", "vrefp", "ivrefp", "vrefn", "ivrefn"])
     time = data["time"]
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 10:
         raise RunFailed(f"the power window {start:g} to {stop:g} s holds too few points")
-    delivered = -(data["vdd"] * data["ivdd"] + data["vrefp"] * data["ivrefp"] + data["vrefn"] * data["ivrefn"])
-    return float(np.trapezoid(delivered[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3)
+    span = time[inside][-1] - time[inside][0]
+    total = 0.0
+    for rail in ("vdd", "vrefp", "vrefn"):
+        power = data[rail] * data["i" + rail]
+        total += abs(np.trapezoid(power[inside], time[inside]) / span)
+    return float(total * 1e3)

@@ -3,9 +3,10 @@ vdd vdd 0 {vdd}
 vrn vrefn 0 {vrefn}
 vcm vcm 0 {vcm}
 
-* bias from a mirror output of about 10 meg
-ibias vdd ib dc 10u
-rbias vdd ib 10meg
+* bias from the modulator's own bias cell, whose current follows the corner, its second
+* output into a diode like integrator 2's M0
+xbias vdd 0 ib ib2 bias
+xdiode ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * input from a 1 k source
 vsig vsrc 0 {vcm}

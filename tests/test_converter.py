@@ -71,10 +71,16 @@ def write_supplies(path, ivdd, ivrefp, ivrefn, count=100):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_power_counts_every_rail_with_its_direction(tmp_path):
-    # ngspice gives a source's current into its positive terminal, so a supply that delivers is negative
+def test_power_adds_the_magnitude_of_every_rail(tmp_path):
+    # ngspice gives a source's current into its positive terminal, so a supply that delivers is
+    # negative and vrefn, which sinks, is positive
     write_supplies(tmp_path / "supplies.txt", -1e-3, -10e-6, 10e-6)
-    assert converter.power_mw(tmp_path, 0, 1) == pytest.approx(1.8 + 0.015 - 0.003)
+    assert converter.power_mw(tmp_path, 0, 1) == pytest.approx(1.8 + 0.015 + 0.003)
+
+
+def test_power_of_a_sinking_supply_is_not_subtracted(tmp_path):
+    write_supplies(tmp_path / "supplies.txt", 1e-3, 10e-6, 10e-6)
+    assert converter.power_mw(tmp_path, 0, 1) == pytest.approx(1.8 + 0.015 + 0.003)
 
 
 def test_power_window_without_points_fails(tmp_path):

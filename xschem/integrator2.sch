@@ -72,9 +72,9 @@ C {devices/lab_pin.sym} 200 330 0 1 {name=l20 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {1.24 M} 240 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 270 0 1 {name=l22 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 400 330 0 1 {name=l23 sig_type=std_logic lab=vg}
-T {5.09 pF, one plate 50 um wide, set by L alone} 440 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 270 0 1 {name=l22 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 400 330 0 1 {name=l23 sig_type=std_logic lab=out}
+T {5.09 pF, one plate 50 um wide, set by L alone. Bottom plate on the output, so its substrate load stays off vg} 440 340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 300 0 0 {name=CWG
 m=1
 value=40f
