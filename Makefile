@@ -6,11 +6,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # kit and python packages for a fresh shell
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+KIT := $(PDK_ROOT)/$(PDK)
+ifeq ($(wildcard $(KIT)/libs.tech/xschem/xschemrc),)
+$(error no SKY130 kit at $(KIT): set PDK_ROOT to the folder that holds the kit and PDK to its name, sky130A)
+endif
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test sim coefficients combiner datasheet-plots
+.PHONY: all netlists test sim sim-transistors coefficients combiner datasheet-plots
 all: netlists $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
@@ -21,11 +25,14 @@ $(VENV)/installed: requirements.txt
 netlists: $(NETLISTS)
 
 # xschem comments out its top-level .subckt; the levels above include these files, so restore it
-build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+# xschem -q drops a device of a broken line without a word, so every netlist is counted
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc mk/netlist_check.py
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $*.spice.tmp $<
-	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@.tmp > $@
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@.tmp > $@.checked
 	rm -f $@.tmp
+	python3 mk/netlist_check.py $< $@.checked
+	mv $@.checked $@
 
 # the integrators' netlists carry the amplifier
 build/xschem/integrator1.spice: xschem/opamp1.sch xschem/opamp1.sym
@@ -43,6 +50,9 @@ test: all
 	cat build/test/*.log; exit $$status
 
 sim: all
+	signoff sim signoff/adc.toml model_sine --corner tt
+
+sim-transistors: all
 	signoff sim signoff/adc.toml sine --corner tt
 
 coefficients: $(VENV)/installed

@@ -18,7 +18,11 @@ from model import run as model  # noqa: E402
 COUNT = 65536
 CYCLES = (171, 511, 681)
 AMPLITUDES_DBFS = (-8.0, -6.0, -4.0, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0)
+# past full scale for the datasheet's curve only, until the SNDR falls
+OVERLOAD_DBFS = (0.5, 1.0, 1.5, 2.0, 3.0)
 SEEDS = (1, 2, 3)
+# each seed also draws the sine's phase and both integrators' start within this of vcm
+START_SPAN = 0.1
 AGREEMENT_DB = 0.5
 
 # The grid finds the best amplitude on one seed, and the peak is then taken on three seeds with
@@ -37,8 +41,10 @@ def record(folder, parameters, dbfs, cycles, seed, length=1):
     plain input selects; the weighted codes must equal the same combination with the logic's w.
     """
     count = COUNT * length
+    draw = np.random.default_rng(seed)
+    phase, start = draw.uniform(0, 2 * np.pi), tuple(draw.uniform(-START_SPAN, START_SPAN, 2))
     codes = model.run(folder, parameters, SETTLE + count, amplitude=model.amplitude_volts(dbfs),
-                      cycles=cycles * length + (length > 1), count=count, seed=seed)
+                      cycles=cycles * length + (length > 1), count=count, seed=seed, phase=phase, start=start)
     weights = codes["weight"][SETTLE:]
     if np.ptp(weights):
         raise converter.RunFailed(f"the weight moves from {weights.min():.4f} to {weights.max():.4f} within a record in {folder}")
@@ -58,10 +64,10 @@ def peaks(folder, parameters, cycles):
             records[dbfs, seed, length] = record(folder, parameters, dbfs, cycles, seed, length)
         return records[dbfs, seed, length][0]
 
-    grid = {dbfs: figures(dbfs, SEEDS[0], 1) for dbfs in AMPLITUDES_DBFS}
+    grid = {dbfs: figures(dbfs, SEEDS[0], 1) for dbfs in AMPLITUDES_DBFS + OVERLOAD_DBFS}
     result = {}
     for label in ("weighted", "plain"):
-        best = max(grid, key=lambda dbfs: grid[dbfs][label])
+        best = max(AMPLITUDES_DBFS, key=lambda dbfs: grid[dbfs][label])
         seeds = [figures(best, seed, LONG)[label] for seed in SEEDS]
         spread = max(seeds) - min(seeds)
         if spread > AGREEMENT_DB:

@@ -8,7 +8,7 @@ mkdir -p "$out"
 
 RESULTS=$results OUT=$out openroad -no_init -no_splash -exit "$here/extract.tcl" > "$out/extract.log"
 
-lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+lib=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lib
 for corner in slow:ss_100C_1v60:max fast:ff_n40C_1v95:min typical:tt_025C_1v80:nom; do
     name=${corner%%:*}
     rest=${corner#*:}

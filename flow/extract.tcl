@@ -1,7 +1,7 @@
 read_db $::env(RESULTS)/6_final.odb
 
-set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane
+set rules $::env(PDK_ROOT)/$::env(PDK)/libs.tech/openlane
 foreach corner {min nom max} {
-    extract_parasitics -ext_model_file $rules/rules.openrcx.sky130A.$corner.calibre
+    extract_parasitics -ext_model_file $rules/rules.openrcx.$::env(PDK).$corner.calibre
     write_spef $::env(OUT)/$corner.spef
 }

@@ -14,7 +14,8 @@ def main():
     parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"))
     args = parser.parse_args()
 
-    layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    kit = os.environ.get("PDK", "sky130A")
+    layers = os.path.join(os.environ["PDK_ROOT"], kit, "libs.tech/klayout/tech", kit + ".lyp")
     if not os.path.isfile(args.gds) or not os.path.isfile(layers):
         sys.exit(f"render.py: missing {args.gds} or {layers}")
 

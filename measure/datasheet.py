@@ -58,6 +58,7 @@ def plot_levels(sweeps, path):
             axis.plot(levels, figures, marker=".", linewidth=0.8, linestyle="-" if label == "weighted" else "--",
                       label=f"{label}, {TONE_NAMES.get(cycles, f'{cycles} cycles')}")
         axis.axhline(50, color="grey", linestyle=":")
+        axis.axvline(0, color="grey", linewidth=0.6)
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("input level (dBFS)")
         axis.grid(True, alpha=0.3)
@@ -81,7 +82,7 @@ def plot_offsets(offsets, errors, path):
     right.set_xlabel("DC code error, worse of +/- half scale (%FS)")
     for axis in (left, right):
         axis.grid(True, alpha=0.3)
-    figure.suptitle(f"{len(offsets)} mismatch samples at tt", fontsize=9)
+    figure.suptitle(f"{len(offsets)} mismatch samples at tt_mm", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -92,6 +93,10 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot"])
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
+    if not args.spec.is_dir():
+        raise SystemExit(f"datasheet: {args.spec} does not exist. It is the spec folder of a whole run, "
+                         "`signoff run signoff/adc.toml`, which the plots read (the model bench at each corner "
+                         "and the mismatch bench); run it first.")
 
     sweeps = {corner: read_sweep(args.spec / "model" / corner / "sweep.txt") for corner in args.corners}
     plot_levels(sweeps, args.out / "sndr_level.png")

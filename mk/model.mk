@@ -10,12 +10,18 @@ VERILATOR_MODEL := verilator --binary --timing --sched-zero-delay -O2 --unroll-c
 all: model
 model: build/model/model build/model/logic_bench
 
+# Verilator 5.032 rejects --sched-zero-delay; 5.046 builds the model
+VERILATOR_CHECK := verilator --version | awk '{ split($$2, v, "."); if (v[1] < 5 || (v[1] == 5 && v[2] < 46)) { \
+	print "model: Verilator " $$2 " is first on PATH; the model needs 5.046 or later" > "/dev/stderr"; exit 1 } }'
+
 build/model/model: $(MODEL_SOURCES)
+	@$(VERILATOR_CHECK)
 	@mkdir -p $(@D)
 	$(VERILATOR_MODEL) --top-module model_top -Mdir $(@D)/model_top -o ../model $^ > $(@D)/model.log 2>&1 \
 		|| { tail -20 $(@D)/model.log; exit 1; }
 
 build/model/logic_bench: model/logic_bench.sv $(MODEL_SOURCES)
+	@$(VERILATOR_CHECK)
 	@mkdir -p $(@D)
 	$(VERILATOR_MODEL) --top-module logic_bench -Mdir $(@D)/logic_top -o ../logic_bench $^ > $(@D)/logic_bench.log 2>&1 \
 		|| { tail -20 $(@D)/logic_bench.log; exit 1; }

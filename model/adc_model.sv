@@ -39,6 +39,7 @@ module adc_model (
     real q1_low, q1_middle, q1_high, q2_low, q2_middle, q2_high;
     real timer_low_trip, timer_high_trip;
     real quantizer_wait, timer_wait;
+    real start1, start2, start_phase;
 
     function automatic bit is_digit(byte character);
         return character >= "0" && character <= "9";
@@ -445,10 +446,13 @@ module adc_model (
         read_parameters(path);
         choose_source();
         if (sine) begin
+            start_phase = plusarg_number("phase", 0.0, 0) / (2.0 * PI);
             period_steps = count * STEPS;
             phase_step = cycles % period_steps;
             period_real = real'(count) * STEPS;
             omega = 2.0 * PI * real'(cycles) / period_real;
+            start_phase -= $floor(start_phase);
+            phase_index = longint'(start_phase * period_real) % period_steps;
         end
         seed = plusarg_number("seed", 1, 0);
         random_state = longint'(seed);
@@ -480,7 +484,10 @@ module adc_model (
         set_port(0, value["rd1"], 1'b1);
         set_port(1, value["rb2"], 1'b0);
         set_port(2, value["rd2"], 1'b1);
-        state = '{vcm, 0.0, vcm, 0.0};
+        // integrator outputs may start off vcm, with the virtual grounds at vcm
+        start1 = plusarg_number("start1", 0.0, 0);
+        start2 = plusarg_number("start2", 0.0, 0);
+        state = '{vcm + start1, start1, vcm + start2, start2};
         q1 = 3'b000;
         q2 = 3'b000;
         timer_low = 1'b0;

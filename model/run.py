@@ -1,6 +1,7 @@
 """Runs of the real-number model of the modulator around the logic (build/model/model)."""
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -17,21 +18,56 @@ class ModelFailed(RuntimeError):
     pass
 
 
+# resistors, capacitors, gains, bandwidths and the replica's time constant
+POSITIVE = re.compile(r"^(r[a-z]+\d|c\d|gain\d|ugb\d|source_ohm|vdd|timer_tau|dac_ron_\w+)$")
+NON_NEGATIVE = re.compile(r"(_delay|_edge|noise_density)(_\w+)?$")
+ORDERED = (("vrefn", "vrefp"), ("out_low", "out_high"))
+
+
+def problem(name, value, parameters):
+    """Why a parameter cannot describe the circuit, or None."""
+    if value != value or value in (float("inf"), float("-inf")):
+        return f"{name} = {value} is not a finite number"
+    if POSITIVE.search(name) and value <= 0:
+        return f"{name} = {value:g} must be above zero"
+    if NON_NEGATIVE.search(name) and value < 0:
+        return f"{name} = {value:g} must not be negative"
+    for low, high in ORDERED:
+        if name in (low, high) and low in parameters and high in parameters and parameters[low] >= parameters[high]:
+            return f"{low} = {parameters[low]:g} must lie below {high} = {parameters[high]:g}"
+    return None
+
+
+def check_parameters(parameters):
+    for name, value in parameters.items():
+        found = problem(name, float(value), parameters)
+        if found:
+            raise ModelFailed(f"parameter {found}")
+
+
 def read_parameters(path):
-    """name value pairs of a parameter file, '#' starting a comment."""
+    """name value pairs of a parameter file, '#' starting a comment; a value that no circuit can
+    have is refused with its file and line."""
     path = Path(path)
     if not path.is_file():
         raise ModelFailed(f"{path}: no such file")
-    parameters = {}
+    parameters, lines = {}, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
         try:
             name, text = words
-            parameters[name] = float(text)
+            value = float(text)
         except ValueError:
             raise ModelFailed(f"{path}:{number}: cannot read '{line.strip()}'") from None
+        if name in parameters:
+            raise ModelFailed(f"{path}:{number}: {name} is given again, first on line {lines[name]}")
+        parameters[name], lines[name] = value, number
+    for name, value in parameters.items():
+        found = problem(name, value, parameters)
+        if found:
+            raise ModelFailed(f"{path}:{lines[name]}: {found}")
     return parameters
 
 
@@ -78,17 +114,19 @@ def read_codes(path, wanted):
 
 
 def run(folder, parameters, codes, dc=None, amplitude=None, cycles=None, count=None,
-        seed=1, plain=False, binary=BINARY, minutes=10):
+        seed=1, plain=False, phase=0.0, start=(0.0, 0.0), binary=BINARY, minutes=10):
     """Run the model in folder on a parameter dict and return its first codes.
 
-    dc is the source's level above vcm in volts; a sine has amplitude in volts peak and
-    cycles in count samples. The record starts at the first valid code after reset.
+    dc is the source's level above vcm in volts; a sine has amplitude in volts peak, cycles
+    in count samples and its phase in radians at the model's start. start holds both integrator
+    outputs' offsets from vcm at reset. The record starts at the first valid code after reset.
     """
     binary = Path(binary)
     if not binary.is_file():
         raise ModelFailed(f"{binary} is missing; run make model first")
     if codes < 1:
         raise ValueError("ask for at least one code")
+    check_parameters(parameters)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_parameters(folder / PARAMETERS, parameters)
@@ -101,6 +139,9 @@ def run(folder, parameters, codes, dc=None, amplitude=None, cycles=None, count=N
         *source_arguments(dc, amplitude, cycles, count),
         f"+seed={int(seed)}",
         f"+plain={int(bool(plain))}",
+        f"+phase={float(phase):.17g}",
+        f"+start1={float(start[0]):.17g}",
+        f"+start2={float(start[1]):.17g}",
     ]
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)

@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -40,3 +44,10 @@ def test_missing_doubled_or_garbled_figure_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(BadInput):
         read_figure(path, "error_pct")
+
+
+def test_plots_without_a_run_name_the_run_to_make(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "measure.datasheet", str(tmp_path / "spec")], capture_output=True,
+                          text=True, cwd=Path(__file__).resolve().parents[1], timeout=60)
+    assert done.returncode != 0
+    assert "signoff run signoff/adc.toml" in done.stderr

@@ -107,3 +107,45 @@ def test_the_stand_in_reads_back(tmp_path, nominal):
     assert codes["y"].tolist() == [-2.0, 1.0]
     assert codes["weight"][0] == pytest.approx(254 / 256)
     assert codes["k2"].tolist() == [3.0, 1.0]
+
+
+@pytest.mark.parametrize("name, value", [("rd1", -98e3), ("c2", 0.0), ("dac_ron_low", -5.0), ("timer_tau", 0.0),
+                                          ("quantizer_delay", -1e-9), ("vrefn", 1.6)])
+def test_a_parameter_no_circuit_has_is_refused_by_name(tmp_path, nominal, name, value):
+    parameters = dict(nominal, **{name: value})
+    with pytest.raises(run.ModelFailed, match=name):
+        run.run(tmp_path, parameters, 16, dc=0.0)
+    assert not (tmp_path / run.OUTPUT).exists()
+
+
+def test_a_refused_parameter_cites_the_users_file_and_line(tmp_path):
+    lines = NOMINAL.read_text().splitlines()
+    number = next(index for index, line in enumerate(lines, 1) if line.split()[:1] == ["c1"])
+    lines[number - 1] = "c1 0"
+    path = tmp_path / "mine.params"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(run.ModelFailed, match=rf"mine\.params:{number}: c1 = 0"):
+        run.read_parameters(path)
+
+
+def test_a_parameter_given_twice_is_refused(tmp_path):
+    path = tmp_path / "twice.params"
+    path.write_text(NOMINAL.read_text() + "rd1 1e5\n")
+    with pytest.raises(run.ModelFailed, match="rd1 is given again"):
+        run.read_parameters(path)
+
+
+def test_start_phase_and_state_move_the_record_but_not_its_figure(tmp_path, nominal):
+    arguments = dict(amplitude=run.amplitude_volts(-3.0), cycles=CYCLES, count=COUNT)
+    first = run.run(tmp_path / "first", nominal, COUNT, **arguments)
+    moved = run.run(tmp_path / "moved", nominal, COUNT, phase=2.0, start=(0.1, -0.05), **arguments)
+    assert not np.array_equal(first["y"], moved["y"])
+    assert sndr_db(moved["y"]) == pytest.approx(sndr_db(first["y"]), abs=3.0)
+
+
+def test_half_a_turn_inverts_the_sine(tmp_path, nominal):
+    arguments = dict(amplitude=run.amplitude_volts(-6.0), cycles=1, count=64)
+    first = run.run(tmp_path / "first", nominal, 64, **arguments)
+    turned = run.run(tmp_path / "turned", nominal, 64, phase=np.pi, **arguments)
+    fundamental = [np.fft.rfft(codes["y"] - np.mean(codes["y"]))[1] for codes in (first, turned)]
+    assert abs(fundamental[0] + fundamental[1]) < 0.2 * abs(fundamental[0])
