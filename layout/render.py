@@ -26,7 +26,7 @@ def main():
     if args.window:
         box = db.DBox(*args.window)
     else:
-        box = view.active_cellview().layout().top_cell().dbbox().enlarged(2, 2)
+        box = view.active_cellview().layout().top_cell().dbbox().enlarged(8, 8)
     view.zoom_box(box)
     height = round(args.width * box.height() / box.width())
     view.save_image(args.png, args.width, height)
