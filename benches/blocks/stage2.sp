@@ -1,0 +1,99 @@
+stage-2 loop gain, resistors, offset and capacitor
+.include $ROOT/spice/quantizer.spice
+
+* supply and references with their source resistance
+vsupply vdd 0 {vdd}
+vrefp_source refp 0 {vrefp}
+rrefp refp vrefp 10
+vrefn_source refn 0 {vrefn}
+rrefn refn vrefn 10
+vcm_source cm 0 {vcm}
+rcm cm vcm 10
+
+xbias vdd 0 ib1 ib2 bias
+
+* input through the nominal source
+vsignal signal 0 {vcm} ac 0
+vstep source signal 0
+rsource source vin 1000
+vsense_rx vin vin2 0
+
+* dac drivers at rest
+vdrive drive 0 0
+xdac1 vdd 0 vrefp vrefn drive dac1 dac_driver
+xdac1c vdd 0 vrefp vrefn drive dac1c dac_driver
+xdac2 vdd 0 vrefp vrefn drive dac2 dac_driver
+
+* integrator 2 under test, fed by integrator 1
+xint1 vdd 0 vin dac1s vcm vrefn1s v1 ib1 integrator1
+* the sweep into the output limits runs on this source alone
+vsense_ra v1 v1p 0
+xint2 vdd 0 v1p vin2 dacp dac2p vcm vrefn2p v2 ib2 integrator2
+vsense_rb dac1cs dacp 0
+vsense_rd2 dac2s dac2p 0
+vsense_roff2 vrefn2s vrefn2p 0
+iout 0 v2 dc 0 ac 1
+iport 0 dac2s dc 0 ac 0
+
+* both quantizers, clock held in reset
+vclock clock 0 0
+xladder vrefp vrefn 0 t9 t11 t12 t13 t15 ladder
+xquant1 vdd 0 clock v1 t9 t12 t15 k1lo k1mid k1hi quantizer
+xquant2 vdd 0 clock v2 t11 t12 t13 k2lo k2mid k2hi quantizer
+
+* dc servo as in the stage-1 deck, here open far below 1 Hz for stage 2
+lsv1 v1 dac1s 1k
+csv1 dac1 dac1s 1
+lsv2 v1 vrefn1s 1k
+csv2 vrefn vrefn1s 1
+lsv3 v2 dac1cs 1e12
+csv3 dac1c dac1cs 1
+lsv4 v2 dac2s 1e12
+csv4 dac2 dac2s 1
+lsv5 v2 vrefn2s 1e12
+csv5 vrefn vrefn2s 1
+.options noopiter gminsteps=0
+
+.control
+set num_threads=1
+set wr_vecnames
+op
+wrdata rest.txt v(vin) v(v1) v(dac1cs) v(dac2s) v(vrefn2s) v(xint2.vg) v(vcm) i(vsense_ra) i(vsense_rx) i(vsense_rb) i(vsense_rd2) i(vsense_roff2)
+alter vstep dc = 0.1
+op
+wrdata step.txt v(vin) v(v1) v(dac1cs) v(dac2s) v(vrefn2s) v(xint2.vg) v(vcm) i(vsense_ra) i(vsense_rx) i(vsense_rb) i(vsense_rd2) i(vsense_roff2)
+alter vstep dc = 0
+set wr_singlescale
+
+* loop gain from two shunt injections
+ac dec 40 1 1g
+set runa = $curplot
+let oa = v(v2)
+let ga = v(xint2.vg)
+let na = v(dac2s)
+alter @iout[acmag] = 0
+alter @iport[acmag] = 1
+ac dec 40 1 1g
+let oa = {$runa}.oa
+let ga = {$runa}.ga
+let na = {$runa}.na
+let oc = v(v2)
+let gc = v(xint2.vg)
+let nc = v(dac2s)
+source $ROOT/benches/return_ratio.ngs
+wrdata loop.txt gdb
+
+* gain at 1 Hz, and the capacitor at 1 kHz from the currents of all five resistors
+alter @iport[acmag] = 0
+alter @vsignal[acmag] = 1
+ac dec 1 1 1k
+wrdata input.txt v(v2) v(xint2.vg) i(vsense_ra) i(vsense_rx) i(vsense_rb) i(vsense_rd2) i(vsense_roff2)
+
+* both ends of the output range, three points each
+dc vsense_ra -1.5 -1.3 0.1
+wrdata low.txt v(v2)
+dc vsense_ra 1.3 1.5 0.1
+wrdata high.txt v(v2)
+rusage all
+.endc
+.end
