@@ -91,14 +91,17 @@ def loop_figures(folder, stage, ports):
     if len(rows) != 4:
         raise converter.RunFailed(f"{folder / 'input.txt'} does not hold 1 Hz to 1 kHz in four points")
     gain = decks.complex_row(rows[0], 2 + ports)
-    capacitor = decks.complex_row(rows[-1], 2 + ports)
+    point = decks.read_rows(folder / "capacitor.txt")
+    if len(point) != 1:
+        raise converter.RunFailed(f"{folder / 'capacitor.txt'} does not hold one point")
+    capacitor = decks.complex_row(point[0], 2 + ports)
     low = converter.table(folder / "low.txt", ["out"])
     high = converter.table(folder / "high.txt", ["out"])
     low, high = blocks.output_limits(np.concatenate([low["time"], high["time"]]), np.concatenate([low["out"], high["out"]]))
     return {
         f"gain{stage}": blocks.dc_gain(gain[0], gain[1]),
         f"ugb{stage}": blocks.unity_gain_frequency(loop["time"], loop["gdb"]),
-        f"c{stage}": blocks.capacitance(sum(capacitor[2:]), capacitor[1], capacitor[0], rows[-1][0]),
+        f"c{stage}": blocks.capacitance(sum(capacitor[2:]), capacitor[1], capacitor[0], point[0][0]),
         "out_low": low,
         "out_high": high,
     }

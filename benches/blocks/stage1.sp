@@ -85,12 +85,24 @@ let nc = v(dac1s)
 source $ROOT/benches/return_ratio.ngs
 wrdata loop.txt gdb
 
-* Gain at 1 Hz and the capacitor at 1 kHz, both from the input. The capacitor is the current
-* of the three resistors over the voltage from the virtual ground to the output.
+* gain at 1 Hz from the input
 alter @iport[acmag] = 0
 alter @vsignal[acmag] = 1
 ac dec 1 1 1k
 wrdata input.txt v(v1) v(xint1.vg) i(vsense_rin) i(vsense_rd1) i(vsense_roff1)
+
+* The capacitor at 1 kHz from the input, as the resistors' current over the voltage from the
+* virtual ground to the output. The servo is softened first, since 1e12 H beside 1 F spans
+* more than double precision and moved the figure by 0.3 % between equal decks.
+alter csv1 1m
+alter csv2 1m
+alter csv3 1m
+alter csv4 1m
+alter csv5 1m
+alter lsv1 1e6
+alter lsv2 1e6
+ac lin 1 1k 1k
+wrdata capacitor.txt v(v1) v(xint1.vg) i(vsense_rin) i(vsense_rd1) i(vsense_roff1)
 
 * both ends of the output range, three points each
 dc vstep -1.5 -1.3 0.1

@@ -83,11 +83,25 @@ let nc = v(dac2s)
 source $ROOT/benches/return_ratio.ngs
 wrdata loop.txt gdb
 
-* gain at 1 Hz, and the capacitor at 1 kHz from the currents of all five resistors
+* gain at 1 Hz from the input
 alter @iport[acmag] = 0
 alter @vsignal[acmag] = 1
 ac dec 1 1 1k
 wrdata input.txt v(v2) v(xint2.vg) i(vsense_ra) i(vsense_rx) i(vsense_rb) i(vsense_rd2) i(vsense_roff2)
+
+* The capacitor at 1 kHz from the input, as the resistors' current over the voltage from the
+* virtual ground to the output. The servo is softened first, since 1e12 H beside 1 F spans
+* more than double precision and moved the figure by 0.3 % between equal decks.
+alter csv1 1m
+alter csv2 1m
+alter csv3 1m
+alter csv4 1m
+alter csv5 1m
+alter lsv3 1e6
+alter lsv4 1e6
+alter lsv5 1e6
+ac lin 1 1k 1k
+wrdata capacitor.txt v(v2) v(xint2.vg) i(vsense_ra) i(vsense_rx) i(vsense_rb) i(vsense_rd2) i(vsense_roff2)
 
 * both ends of the output range, three points each
 dc vsense_ra -1.5 -1.3 0.1
