@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test sim coefficients combiner datasheet-plots
+.PHONY: all netlists test sim sim-second coefficients combiner datasheet-plots
 all: netlists $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
@@ -44,6 +44,10 @@ test: all
 
 sim: all
 	signoff sim signoff/adc.toml sine --corner tt
+
+# a -2 dBFS tone near 21 kHz, whose harmonics up to the ninth fall in the band
+sim-second: all
+	signoff sim signoff/adc.toml sine_second --corner tt
 
 coefficients: $(VENV)/installed
 	$(PYTHON) model/coefficients.py --out doc/coefficients.rst

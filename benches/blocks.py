@@ -22,12 +22,13 @@ NAMES = (
     "out_low", "out_high",
     "t9", "t11", "t12", "t13", "t15",
     "q1_trip_low", "q1_trip_mid", "q1_trip_high", "q2_trip_low", "q2_trip_mid", "q2_trip_high",
-    "quantizer_delay", "dac_delay", "dac_edge", "dac_ron_high", "dac_ron_low",
+    "quantizer_delay", "dac_delay_high", "dac_delay_low", "dac_edge_high", "dac_edge_low",
+    "dac_ron_high", "dac_ron_low",
     "timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay",
     "noise_density",
 )
 
-DAC_NAMES = ("dac_delay", "dac_edge", "dac_ron_high", "dac_ron_low")
+DAC_NAMES = ("dac_delay_high", "dac_delay_low", "dac_edge_high", "dac_edge_low", "dac_ron_high", "dac_ron_low")
 TIMER_NAMES = ("timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay")
 
 # the timer deck prints a figure named error_pct
@@ -191,16 +192,15 @@ def dac_figures(where, folder):
             raise converter.RunFailed(f"{folder / path} does not hold two load steps")
         step = data["time"][1] - data["time"][0]
         figures[name] = blocks.port_resistance(data["out"][0] - data["out"][1], 0.0, step)
+    # the pwm pulse takes the port to vrefn, and its end returns it to vrefp
     data = converter.table(folder / "edges.txt", ["pwm", "port"])
-    delays, durations = [], []
-    for start in (DAC_START, DAC_START + DAC_WIDTH):
-        reference = blocks.crossing(data["time"], data["pwm"], where["vdd"] / 2, start - 1e-9, start == DAC_START)
+    for start, rail in ((DAC_START, "low"), (DAC_START + DAC_WIDTH, "high")):
+        reference = blocks.crossing(data["time"], data["pwm"], where["vdd"] / 2, start - 1e-9, rail == "low")
         middle, duration = blocks.edge(data["time"], data["port"], reference, where["vrefn"], where["vrefp"])
-        delays.append(middle - reference)
-        durations.append(duration)
-    # the model takes one edge and one delay for both directions, so the mean of the two
-    figures["dac_delay"] = float(np.mean(delays))
-    figures["dac_edge"] = float(np.mean(durations))
+        if (np.interp(middle, data["time"], data["port"]) > np.interp(reference, data["time"], data["port"])) != (rail == "high"):
+            raise converter.RunFailed(f"{folder}: the port does not move to vrefp after the pwm pulse and to vrefn in it")
+        figures[f"dac_delay_{rail}"] = middle - reference
+        figures[f"dac_edge_{rail}"] = duration
     return figures
 
 

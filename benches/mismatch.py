@@ -12,11 +12,11 @@ from model import run as model  # noqa: E402
 HALF_SCALE = 0.2
 # Figures that leave a 64-code average alone, or move it by far less than their mismatch could
 # matter, take the tt block runs' values: w stays at its reset value through the record, the
-# quantizer decides T/8 ahead of the first pulse edge, and the drivers' 106 to 146 Ohm sit in
+# quantizer decides T/8 ahead of the first pulse edge, and the drivers' 106 to 315 Ohm sit in
 # series with 98 kOhm.
 DYNAMIC = {"quantizer_delay": 11.4e-9, "timer_tau": 3.983e-6, "timer_trip_low": 0.0, "timer_trip_high": 0.0,
-           "timer_delay": 10.3e-9, "dac_delay": 0.338e-9, "dac_edge": 0.087e-9, "dac_ron_high": 145.8,
-           "dac_ron_low": 105.5}
+           "timer_delay": 10.3e-9, "dac_delay_high": 0.226e-9, "dac_delay_low": 0.216e-9, "dac_edge_high": 0.075e-9,
+           "dac_edge_low": 0.058e-9, "dac_ron_high": 315.4, "dac_ron_low": 105.5}
 
 
 def main():

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import converter  # noqa: E402
-from measure.sndr import coherent_frequency, sndr_db, spectrum  # noqa: E402
+from measure.sndr import coherent_frequency, harmonics_dbc, sndr_db, spectrum  # noqa: E402
 
 # the timer's first measurement loads w about 290 samples after reset; the record starts after it
 SETTLE = 320
@@ -96,6 +96,10 @@ def main():
     print(f"model_weight = {codes['weight'][-1]:.5f}")
     print(f"sndr_db = {figures['transistors']:.2f}")
     print(f"model_sndr_db = {figures['model']:.2f}")
+    # harmonics up to fs/2; those above 192 kHz sit in the shaped noise and read its level
+    for label, codes in (("", record), ("model_", modelled)):
+        for order, level in harmonics_dbc(codes, cycles, band=None).items():
+            print(f"{label}h{order}_dbc = {level:.1f}")
 
 
 if __name__ == "__main__":

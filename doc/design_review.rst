@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, each working
 concrete cases through it by hand. A second review of the plan added one case on the start-up
 bench. Rows 12 to 20 come from a review of the landed first circuit, by reading its netlists and
-by runs on it, and rows 21 to 24 from the review of the amendments that added the weighted
-combiner and its R C timer. The table keeps each failing case, its severity, the fix and the test or run that covers
+by runs on it, rows 21 to 24 from the review of the amendments that added the weighted
+combiner and its R C timer, and row 25 from a review of the signed-off converter. The table keeps each failing case, its severity, the fix and the test or run that covers
 it now. A run named here is a bench of ``signoff/adc.toml`` or a test under ``tests/``; where the
 covering run does not exist yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -211,3 +211,14 @@ covering run does not exist yet, the row says so and the item stands in ``signof
        (0.03 %FS at w = 1.31 on the discrete-time cascade).
      - bench dc prints the weight word through both transients; ``doc/combiner.rst`` (DC
        column).
+   * - 25
+     - The dac_driver's port fell 0.428 ns and rose 0.243 ns after its pwm edges at tt (0.135
+       to 0.358 ns apart over the corners), so every pulse of a code above 0 carried 0.17 ns
+       less charge than its width and code 0 none. The model took one mean delay and read the
+       DC codes 0.12 to 0.15 %FS low.
+     - moves model_agreement and the harmonics
+     - Pull-up pfet_01v8 W 16 L 0.15 in place of pfet_01v8_lvt W 40 L 0.35, so buf_4 drives a
+       quarter of the gate: the delays lie within 30 ps at every corner. The block runs measure
+       each direction's delay and edge, and the model takes both.
+     - row model_agreement (bench dc) at every corner; ``tests/test_model.py`` (a pulse that
+       starts or ends 1 ns later moves the average by its charge).

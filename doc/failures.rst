@@ -316,3 +316,24 @@ pi in a parameter expression
 Two runs of one bench on one folder
    Two ``signoff sim`` runs of the same bench at different corners collide on
    build/signoff/adc.sim.BENCH; ``--out`` gives each its own folder.
+
+Block-run capacitor 0.3 % apart between equal decks
+   Moving the block decks into plain files changed C1 at tt from 3.3567 to 3.3454 pF, and the
+   old deck alone did the same when its vrefp source read {vrefp} in place of 1.5. At 1 kHz the
+   servo's 1e12 H and 1 F differ in admittance by about 1e20, more than double precision holds,
+   so the imaginary part of the Roff1 current moved by 10 %. The 1 kHz point now runs on its own
+   after the servo is softened to 1 mF and 1e6 H, and both decks give 3.3633 pF within 4e-6.
+
+Parameter named last
+   ngspice reported "unknown parameter (last)" for a .param last in a source line of the latch
+   deck. The ramp's ends are named ramp_start and ramp_end.
+
+DAC pulses short by 0.18 ns, and only for codes above 0
+   Through buf_4 at tt the port fell 0.428 ns and rose 0.243 ns after its pwm edges (ss_hot 0.647
+   and 0.322, ss_cold 0.695 and 0.337, ff_cold 0.334 and 0.199 ns), since the pull-up, pfet_01v8_lvt
+   W 40 L 0.35, loaded buf_4 so that its output rose in 390 ps and fell in 190 ps. Every pulse
+   of k1 = 1 to 3 lost that charge and code 0, which has no pulse, did not, so the error depends
+   on the code. The model took one mean delay and read the DC codes 0.12 to 0.15 %FS low; with
+   both delays it gives H2 at -69 dBc at -6 dBFS where the mean gives -79 dBc. The pull-up is
+   now pfet_01v8 W 16 L 0.15, a gate a quarter the size, and the delays lie within 30 ps at
+   every corner; the model takes both delays and both edges from the block runs.

@@ -75,3 +75,27 @@ def coherent_frequency(target, count, fs=FS):
     cycles = max(1, int(round(target / fs * count)))
     cycles += cycles % 2 == 0
     return cycles * fs / count
+
+
+def harmonics_dbc(codes, cycles, orders=(2, 3, 4, 5), fs=FS, band=BAND):
+    """Power of each harmonic of a coherent tone of the given cycles against the tone's, in dBc,
+    over the tone's three bins; a harmonic that folds outside the band is left out, and band None
+    keeps every harmonic below fs/2."""
+    power = spectrum(codes)
+    count = len(codes)
+    if not 1 + SIGNAL_BINS < cycles < count // 2 - SIGNAL_BINS:
+        raise ValueError(f"{cycles} cycles do not fit a record of {count} codes")
+
+    def tone(at):
+        return power[at - SIGNAL_BINS:at + SIGNAL_BINS + 1].sum()
+
+    signal = tone(cycles)
+    if signal <= 0:
+        raise ValueError("the tone has no power")
+    result = {}
+    for order in orders:
+        at = (order * cycles) % count
+        at = min(at, count - at)
+        if (band is None or at / count * fs <= band) and at > DC_BINS + SIGNAL_BINS:
+            result[order] = float(10 * np.log10(max(tone(at), 1e-300) / signal))
+    return result

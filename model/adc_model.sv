@@ -28,13 +28,15 @@ module adc_model (
         "ra2", "rx2", "rb2", "rd2", "roff2", "c2", "gain2", "ugb2", "offset2",
         "out_low", "out_high", "t9", "t11", "t12", "t13", "t15",
         "q1_trip_low", "q1_trip_mid", "q1_trip_high", "q2_trip_low", "q2_trip_mid", "q2_trip_high",
-        "quantizer_delay", "dac_delay", "dac_edge", "dac_ron_high", "dac_ron_low",
+        "quantizer_delay", "dac_delay_high", "dac_delay_low", "dac_edge_high", "dac_edge_low",
+        "dac_ron_high", "dac_ron_low",
         "timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay", "noise_density"
     };
     real value [string];
 
     // copies for the step loop and the sampled blocks
-    real vcm, vrefp, vrefn, out_low, out_high, dac_delay, dac_edge, noise_sigma;
+    real vcm, vrefp, vrefn, out_low, out_high, noise_sigma;
+    real delay_high, delay_low, edge_high, edge_low;
     real ron_high, ron_low, timer_tau;
     real q1_low, q1_middle, q1_high, q2_low, q2_middle, q2_high;
     real timer_low_trip, timer_high_trip;
@@ -320,14 +322,14 @@ module adc_model (
         end
     endfunction
 
-    // DAC ports: linear edge of dac_edge centred dac_delay after the pwm edge, driver
-    // resistance switching at mid-swing
+    // DAC ports: a linear edge centred one delay after the pwm edge, each direction with its
+    // own delay and duration, driver resistance switching at mid-swing
     typedef struct {
         real resistor;
         real from_level, to_level;
         real from_conductance, to_conductance;
         bit  from_high, to_high;
-        real middle;
+        real middle, duration;
     } port_t;
 
     port_t port [3];
@@ -341,6 +343,7 @@ module adc_model (
         port[index].from_level = port[index].to_level;
         port[index].from_conductance = port[index].to_conductance;
         port[index].middle = -1.0;
+        port[index].duration = 0.0;
     endfunction
 
     function automatic void drive_port(int index, bit high, real time_now);
@@ -351,12 +354,12 @@ module adc_model (
         port[index].to_high = high;
         port[index].to_level = high ? vrefp : vrefn;
         port[index].to_conductance = port_conductance(port[index].resistor, high);
-        port[index].middle = time_now + dac_delay;
+        port[index].middle = time_now + (high ? delay_high : delay_low);
+        port[index].duration = high ? edge_high : edge_low;
     endfunction
 
     // integral of the edge's 0 to 1 ramp from minus infinity to time_point
-    function automatic real ramp_area(real middle, real time_point);
-        real duration = dac_edge;
+    function automatic real ramp_area(real middle, real duration, real time_point);
         real start = middle - duration / 2.0;
         if (time_point <= start) return 0.0;
         if (duration > 0.0 && time_point < start + duration) return (time_point - start) ** 2 / (2.0 * duration);
@@ -367,7 +370,8 @@ module adc_model (
     function automatic real level_area(int index, real first, real last);
         return port[index].from_level * (last - first)
              + (port[index].to_level - port[index].from_level)
-             * (ramp_area(port[index].middle, last) - ramp_area(port[index].middle, first));
+             * (ramp_area(port[index].middle, port[index].duration, last)
+                - ramp_area(port[index].middle, port[index].duration, first));
     endfunction
 
     // mean of v g over the step, so the ramp's charge is exact
@@ -452,15 +456,18 @@ module adc_model (
         end
         seed = plusarg_number("seed", 1, 0);
         random_state = longint'(seed);
-        if (value["dac_delay"] < value["dac_edge"] / 2.0 || value["dac_edge"] < 0.0)
-            $fatal(1, "the DAC edge must start after the pwm edge: dac_delay at least dac_edge / 2");
+        if (value["dac_delay_high"] < value["dac_edge_high"] / 2.0 || value["dac_edge_high"] < 0.0
+            || value["dac_delay_low"] < value["dac_edge_low"] / 2.0 || value["dac_edge_low"] < 0.0)
+            $fatal(1, "each DAC edge must start after its pwm edge: a delay at least half its edge");
         vcm = value["vcm"];
         vrefp = value["vrefp"];
         vrefn = value["vrefn"];
         out_low = value["out_low"];
         out_high = value["out_high"];
-        dac_delay = value["dac_delay"];
-        dac_edge = value["dac_edge"];
+        delay_high = value["dac_delay_high"];
+        delay_low = value["dac_delay_low"];
+        edge_high = value["dac_edge_high"];
+        edge_low = value["dac_edge_low"];
         noise_sigma = value["noise_density"] * $sqrt(1.0 / (2.0 * STEP));
         ron_high = value["dac_ron_high"];
         ron_low = value["dac_ron_low"];

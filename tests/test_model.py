@@ -107,3 +107,16 @@ def test_the_stand_in_reads_back(tmp_path, nominal):
     assert codes["y"].tolist() == [-2.0, 1.0]
     assert codes["weight"][0] == pytest.approx(254 / 256)
     assert codes["k2"].tolist() == [3.0, 1.0]
+
+
+@pytest.mark.parametrize("level", [0.2, -0.2])
+def test_pulse_edges_move_the_average_by_their_charge(tmp_path, nominal, level):
+    # a pulse of k1 > 0 that starts 1 ns later carries 4 ns / T of a code less
+    base = run.run(tmp_path / "base", nominal, sinc2.SETTLE + sinc2.COUNT, dc=level)
+    expected = 4 * 1e-9 * 6.144e6 * np.mean(base["k1"] != 0)
+    for name, sign in (("dac_delay_low", 1), ("dac_delay_high", -1)):
+        parameters = dict(nominal)
+        parameters[name] += 1e-9
+        late = run.run(tmp_path / name, parameters, sinc2.SETTLE + sinc2.COUNT, dc=level)
+        shift = sinc2.average(late["y"]) - sinc2.average(base["y"])
+        assert sign * shift == pytest.approx(expected, rel=0.1)

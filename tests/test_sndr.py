@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure.combine import combine
+from measure import sndr
 from measure.sndr import BAND, FS, coherent_frequency, sndr_db
 from model.cascade import FULL_SCALE, run
 
@@ -130,3 +131,33 @@ def test_weighted_combiner_restores_the_sqnr_of_a_low_stage_1_gain():
 def test_combiner_refuses_a_weight_that_is_not_positive(weight):
     with pytest.raises(ValueError):
         combine(np.array([0, 1, 2]), np.array([1, 1, 0]), weight)
+
+
+def test_harmonics_at_their_levels():
+    count, cycles = 2048, 11
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    codes = np.sin(phase) + 10 ** (-60 / 20) * np.sin(2 * phase + 0.3) + 10 ** (-70 / 20) * np.cos(5 * phase)
+    found = sndr.harmonics_dbc(codes, cycles)
+    assert found[2] == pytest.approx(-60, abs=0.05)
+    assert found[5] == pytest.approx(-70, abs=0.05)
+    assert found[3] < -200
+
+
+def test_harmonics_outside_the_band_are_left_out():
+    count = 2048
+    codes = np.sin(2 * np.pi * 41 * np.arange(count) / count)
+    assert sndr.harmonics_dbc(codes, 41) == {}
+    assert set(sndr.harmonics_dbc(codes, 21)) == {2, 3}
+
+
+@pytest.mark.parametrize("cycles", [0, 1, 1024])
+def test_harmonics_of_a_tone_off_the_record_fail(cycles):
+    with pytest.raises(ValueError):
+        sndr.harmonics_dbc(np.sin(np.arange(2048.0)), cycles)
+
+
+def test_harmonics_beyond_the_band_on_request():
+    count = 2048
+    phase = 2 * np.pi * 17 * np.arange(count) / count
+    found = sndr.harmonics_dbc(np.sin(phase) + 0.001 * np.sin(5 * phase), 17, band=None)
+    assert found[5] == pytest.approx(-60, abs=0.05)

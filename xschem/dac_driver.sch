@@ -4,10 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M1
-W=40
-L=0.35
-nf=8
+T {pull-up, standard vt at L 0.15 for a small gate, so buf_4 rises nearly as fast as it falls and the port's two delays agree within 30 ps at every corner (lvt W 40 L 0.35: 0.13 to 0.36 ns apart); 280 to 350 ohm beside Rd1} 60 -130 0 0 0.2 0.2 {}
+T {pull-down to vrefn, 100 to 150 ohm against Rd1 of 98 kohm} 60 70 0 0 0.2 0.2 {}
+T {wire and port estimate} 230 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1
+W=16
+L=0.15
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -15,7 +18,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2

@@ -118,7 +118,7 @@ block runs of the model read C1 4.1 % above the drawn 3.224 pF at tt, so the mod
 The model (`model/adc_model.sv`, top `model/model_top.sv`) integrates both RC integrators exactly
 over steps of T/64 with one-pole amplifiers of the measured DC gain, loop bandwidth and offset,
 the measured resistors and capacitors of both stages, the ladder taps and comparator trip points,
-the DAC edges and driver resistances, the timer replica and an input-referred white noise sized
+each DAC direction's delay and edge and the driver resistances, the timer replica and an input-referred white noise sized
 from `.noise`, around the product's logic compiled by Verilator. In the model bench runs above
 it ran 52,117 to 57,053 valid codes a second on one thread with four such runs and a
 transistor run on the machine (4,930,800 codes at ss_hot in 95 s of wall time), after 106 to
@@ -183,6 +183,7 @@ each design failure met with its cause and fix in `doc/failures.rst`.
 ```
 make sim     # Python packages into build/venv, netlists, layout, logic and model, then a -6 dBFS sine at 51 kHz through the whole converter and through the model at tt: codes and spectra in build/sim/
 make test    # the same build, pytest, then signoff run on every configuration in signoff/
+make sim-second  # as make sim with a -2 dBFS sine near 21 kHz, whose harmonics up to the ninth lie in the band: build/sim_second/
 ```
 
 Both need only the tools of the design machine: ngspice 45 with XSPICE d_cosim, xschem, Magic,
@@ -234,7 +235,7 @@ Planted faults, each a patch applied to a copy of the project:
 | spice | levels above the cells: quantizer, modulator, converter (logic through d_cosim) |
 | rtl | conversion logic with the timer control in SystemVerilog, its Icarus testbench and the d_cosim wrapper |
 | model | real-number model of the modulator and its logic testbench (Verilator), their runner, the discrete-time cascade and the choice of a1, a2 and the combiner |
-| benches | ngspice decks, the crossing search, the block runs of the model and the command benches |
+| benches | ngspice decks, the crossing search, the block runs of the model with their decks in benches/blocks, and the command benches |
 | measure | sinc2-weighted average, FFT SNDR, block-parameter extraction, stage-1 static error, comparator trip points, datasheet plots |
 | flow | the OpenROAD flow of the logic for sky130hd, its per-corner timing and its report |
 | tests | pytest tests of the measurement, the benches and the model; cases written here in tests/cases; planted faults in tests/faults |
