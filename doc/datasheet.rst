@@ -83,18 +83,18 @@ ff_cold (1.98 V, -20 C, res and cap low).
      - Source
    * - Peak SNDR in 192 kHz, weighted combiner (dB)
      - at least 50 (56 stretch)
-     - 59.13
-     - 56.53
-     - 57.02
-     - 62.09
+     - 59.30
+     - 56.59
+     - 57.20
+     - 62.13
      - model
      - model
    * - Same, plain combiner, printed beside (dB)
      -
-     - 59.17
-     - 49.83
-     - 51.78
-     - 52.73
+     - 59.32
+     - 49.49
+     - 51.48
+     - 52.27
      - model
      - model
    * - DC code error under mismatch, worst of 30 samples (%FS)
@@ -107,32 +107,32 @@ ff_cold (1.98 V, -20 C, res and cap low).
      - model, offset and ratios from block runs at tt_mm
    * - Averaged DC code, model against transistors (%FS)
      - at most 0.5
-     - 0.199
-     - 0.299
-     - 0.332
-     - 0.166
+     - 0.033
+     - 0.033
+     - 0.033
+     - 0.000
      - dc
      - model and transistors
    * - DC code error at half scale (%FS)
      - at most 1.5
+     - 0.157
+     - 0.157
      - 0.256
-     - 0.422
-     - 0.389
      - 0.124
      - dc
      - transistors
    * - Power, supply and DAC rails, logic not included (mW)
      - at most 3.0 at tt
-     - 0.872
-     - 0.715
-     - 0.546
-     - 1.111
+     - 0.868
+     - 0.712
+     - 0.543
+     - 1.107
      - dc
      - transistors
    * - Margin from integrator 2's return after reset to the first averaged sample (samples)
      - at least 2
-     - 4.45
-     - 7.49
+     - 3.50
+     - 8.43
      - 4.49
      - 6.50
      - dc
@@ -310,15 +310,15 @@ after the timer's first run. The plain figures combine the same runs' codes with
 =========  ===================  ==================  ==========================
 Corner     Weighted (dB)        Plain (dB)          Level of the weighted peak
 =========  ===================  ==================  ==========================
-tt         59.13                59.17               0 dBFS, every tone
-ss_hot     56.53                49.83               0 dBFS, every tone
-ss_cold    57.02                51.78               0 dBFS, every tone
-ff_cold    62.09                52.73               -0.5 dBFS at 63.8 kHz
+tt         59.30                59.32               0 dBFS, every tone
+ss_hot     56.59                49.49               0 dBFS, every tone
+ss_cold    57.20                51.48               0 dBFS, every tone
+ff_cold    62.13                52.27               0 dBFS, every tone
 =========  ===================  ==================  ==========================
 
 The figures come from the bench model at each corner (``signoff sim signoff/adc.toml model
---corner C``). The three seeds at the peak spread over 0.02 to 0.29 dB. The model ran 52,117 to
-57,053 valid codes a second on one thread, with other runs on the machine.
+--corner C``). The three seeds at the peak spread over 0.05 to 0.43 dB. The model ran 58,395 to
+66,140 valid codes a second on one thread, with other runs on the machine.
 
 Model against transistors
 -------------------------
@@ -332,7 +332,19 @@ other runs on the machine) and the model 52.0 dB. The records hold 64 bins in 19
 figures are coarse. The whole converter's timer counted 49 (w = 0.9727) where the replica's own
 bench and the model count 50 (w = 0.9922); the cause was not traced. The model half of that run
 stopped on a renamed function and was run again on the saved transistor record
-(``benches/sine.py --model-only``).
+(``benches/sine.py --model-only``). That run predates the present DAC driver and has not been
+repeated.
+
+The driver it held, with a pull-up of pfet_01v8_lvt W 40 L 0.35, made each pulse of a code above
+0 about 0.18 ns short at tt, and code 0, which has no pulse, not at all, so the charge error
+followed the code. On the model with that driver's two delays and edges, a -6 dBFS tone at
+51.4 kHz (137 cycles in 16384 codes, mean of four seeds) shows H2 at -69 dBc against -79 dBc with
+equal delays, and a -2 dBFS tone at 20.6 kHz (55 cycles) shows H2 at -63 and H3 at -69 dBc
+against -88 and -92 dBc. The present driver's two delays lie within 30 ps of each other at every
+corner (block runs of the bench model). The kit's ngspice model of res_high_po carries no voltage
+coefficient (its terms are commented out), so no transistor run holds one, and the model's
+resistors are linear too. ``make sim-second`` runs the same comparison at -2 dBFS near 21 kHz, where the
+harmonics up to the ninth fall in the band, and both benches print H2 to H5.
 
 .. image:: spectrum_tt.png
 
@@ -342,7 +354,8 @@ Offset and mismatch
 The bench mismatch runs the block runs of stage 1 (offset, Rin, Rd1, Roff1 and Rx in one deck),
 the ladder and the six comparator trip points for each of 30 samples at tt_mm, then the model at
 plus and minus half scale. Figures that leave a 64-code average alone (quantizer delay, timer,
-DAC edges and driver resistance) take their tt values. Over the 30 samples:
+DAC edges and driver resistance) take their tt values. The 30 samples below ran before the DAC
+driver's pull-up was resized and have not been run since:
 
 =====================================  =====================================
 Figure                                 Value
@@ -370,10 +383,10 @@ bench at the same corner, against 1/a1 from R and C alone (a1 = 2T / ((Rd1 + Ron
 =========  ====  ==================  ==============  ========  ===================
 Corner     N     Charge time (ns)    Against R C     w         1/a1 from R and C
 =========  ====  ==================  ==============  ========  ===================
-tt         50    2034.4              +1.95 %         0.9922    1.0122
-ss_hot     65    2649.2              +1.75 %         1.2891    1.3209
-ss_cold    62    2522.8              +1.99 %         1.2305    1.2568
-ff_cold    37    1512.7              +1.50 %         0.7344    0.7614
+tt         50    2034.4              +1.95 %         0.9922    1.0151
+ss_hot     65    2649.2              +1.75 %         1.2891    1.3187
+ss_cold    62    2522.8              +1.99 %         1.2305    1.2527
+ff_cold    37    1512.7              +1.50 %         0.7344    0.7622
 =========  ====  ==================  ==============  ========  ===================
 
 The constant part of the charge-time error, the node's own load, is part of N0. The loop's gain
@@ -408,10 +421,10 @@ Power
 =====================================  =======  =================================================
 Part                                   tt (mW)  Source
 =====================================  =======  =================================================
-modulator, supply and DAC rails        0.872    bench dc, transistors, 64 averaged samples
+modulator, supply and DAC rails        0.868    bench dc, transistors, 64 averaged samples
 conversion logic                       0.298    bench logic_flow, OpenSTA at tt_025C_1v80 on the
                                                 routed netlist with its own default activity
-total                                  1.170
+total                                  1.166
 =====================================  =======  =================================================
 
 The logic's figure uses OpenSTA's default switching activity, since no activity file is set,

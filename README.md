@@ -55,19 +55,22 @@ extracted integrator1.
 
 The runs are `signoff sim signoff/adc.toml BENCH --corner C` on the sources of this commit
 (logs under the run folder's `spec/BENCH/CORNER/`), except the rows marked (a), which come from
-the `.ci/run` of the commit fcd4229 on blocks and decks that have not changed since, and the
-kickback row (b), from the same run, whose deck has since gained the timer's ports, held idle,
-and integrates two periods in place of four to fit CI's time (0.00027 % at tt on the new deck).
+the `.ci/run` of the commit fcd4229 on blocks and decks that have not changed since but for the
+dac_driver's pull-up (it sits at rest on the loop decks' ports, 300 in place of 140 Ohm beside
+98 kOhm), the kickback row (b), from the same run, whose deck has since gained the timer's ports,
+held idle, and integrates two periods in place of four to fit CI's time (0.00027 % at tt on the
+new deck), and the mismatch row (c), run on the sources before the dac_driver's pull-up
+was resized.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR in 192 kHz, weighted combiner (dB) | at least 50 (56 stretch) | 59.13 | 56.53 | 57.02 | 62.09 | model | model |
-| Same, plain combiner, printed beside (dB) | | 59.17 | 49.83 | 51.78 | 52.73 | model | model |
-| DC code error under mismatch, worst of 30 samples (%FS) | at most 1.5 | 0.621 | | | | mismatch | model, offset and ratios from block runs at tt_mm |
-| Averaged DC code, model against transistors (%FS) | at most 0.5 | 0.199 | 0.299 | 0.332 | 0.166 | dc | model and transistors |
-| DC code error at half scale (%FS) | at most 1.5 | 0.256 | 0.422 | 0.389 | 0.124 | dc | transistors |
-| Power, supply and DAC rails, logic not included (mW) | at most 3.0 at tt | 0.872 | 0.715 | 0.546 | 1.111 | dc | transistors |
-| Margin from integrator 2's return after reset to the first averaged sample (samples) | at least 2 | 4.45 | 7.49 | 4.49 | 6.50 | dc | transistors |
+| Peak SNDR in 192 kHz, weighted combiner (dB) | at least 50 (56 stretch) | 59.30 | 56.59 | 57.20 | 62.13 | model | model |
+| Same, plain combiner, printed beside (dB) | | 59.32 | 49.49 | 51.48 | 52.27 | model | model |
+| DC code error under mismatch, worst of 30 samples (%FS) (c) | at most 1.5 | 0.621 | | | | mismatch | model, offset and ratios from block runs at tt_mm |
+| Averaged DC code, model against transistors (%FS) | at most 0.5 | 0.033 | 0.033 | 0.033 | 0.000 | dc | model and transistors |
+| DC code error at half scale (%FS) | at most 1.5 | 0.157 | 0.157 | 0.256 | 0.124 | dc | transistors |
+| Power, supply and DAC rails, logic not included (mW) | at most 3.0 at tt | 0.868 | 0.712 | 0.543 | 1.107 | dc | transistors |
+| Margin from integrator 2's return after reset to the first averaged sample (samples) | at least 2 | 3.50 | 8.43 | 4.49 | 6.50 | dc | transistors |
 | Integrator-1 amplifier UGB in its loop (MHz) (a) | at least 35 | 59.6 | 46.5 | 47.4 | 75.3 | integrator1_loop | transistors |
 | Integrator-1 phase margin (deg) (a) | at least 50 | 76.3 | 80.3 | 80.8 | 73.0 | integrator1_loop | transistors |
 | Amplifier 1 DC gain (dB) (a) | at least 60 | 78.7 | 77.4 | 77.5 | 79.5 | integrator1_loop | transistors |
@@ -94,7 +97,7 @@ sinc2-weighted average of 64 codes after 16 settling samples, against the ideal 
 the nominal 1 kOhm source. Each whole-converter transient starts from a 1 us supply ramp with
 every node at 0 V and releases reset at 1.8 us; the first valid code comes four samples after
 release, since code_valid waits for the modulator to leave the overload it holds in reset, and
-the weight word stays at its reset value (0.992) through both transients. At tt the two 16 us transients took 445.1 and 353.1 s of ngspice CPU time for 113,876 and 110,662 transient iterations and 28,392 and 27,765 time points, with other runs on the machine; the times follow the machine's load and the counts do not.
+the weight word stays at its reset value (0.992) through both transients. The model's averages differ from the transistors' by 0.00094 codes, a step of w in one code at an end of the sinc2 window (weight 1/1056), or not at all (ff_cold): the two records run different idle patterns, and the average resolves no finer. At tt the two 16 us transients took 250.2 and 247.8 s of ngspice CPU time for 111,697 and 109,138 transient iterations and 27,679 and 27,257 time points, with other runs on the machine; the times follow the machine's load and the counts do not.
 
 The drawn first integrator against its schematic (loop rows of `integrator1_loop`; the
 schematic figures from `signoff sim signoff/adc.toml integrator1_loop --corner C --schematic`,
@@ -109,7 +112,7 @@ the extracted ones from the CI run of fcd4229):
 
 The extraction keeps a metal4-to-metal3 overlap capacitance on top of each MIM device, so C1 and
 the Miller capacitor read about 4.5 % high in the extracted runs (see `signoff/pending`). The
-block runs of the model read C1 4.1 % above the drawn 3.224 pF at tt, so the model's a1 is about
+block runs of the model read C1 4.3 % above the drawn 3.224 pF at tt, so the model's a1 is about
 4 % low and its timer's w, which follows the schematic replica, about 4 % below the ideal
 1/a1 of the extracted netlist.
 
@@ -120,32 +123,32 @@ over steps of T/64 with one-pole amplifiers of the measured DC gain, loop bandwi
 the measured resistors and capacitors of both stages, the ladder taps and comparator trip points,
 each DAC direction's delay and edge and the driver resistances, the timer replica and an input-referred white noise sized
 from `.noise`, around the product's logic compiled by Verilator. In the model bench runs above
-it ran 52,117 to 57,053 valid codes a second on one thread with four such runs and a
-transistor run on the machine (4,930,800 codes at ss_hot in 95 s of wall time), after 106 to
-141 s of ngspice CPU time for the block runs of the corner.
+it ran 58,395 to 66,140 valid codes a second on one thread with two such runs on the machine
+(5,718,432 codes at ss_hot in 98 s of wall time), after 83 to 93 s of ngspice CPU time for the
+block runs of the corner.
 
 The peak SNDR is the lowest over three tones (16.0, 47.9 and 63.8 kHz, on fixed bins) of the peak
 over input level: a grid from -8 to 0 dBFS on records of 65536 codes with one noise seed, then
 the mean of three seeds on records of 262144 codes at each combiner's best level, which must
-agree within 0.5 dB (they spread over 0.02 to 0.29 dB). The plain figures combine the same runs'
-codes with w = 1. Every peak lies at 0 dBFS except at ff_cold (weighted, 63.8 kHz, -0.5 dBFS)
-and at ss_hot and ff_cold with the plain combiner (-1 dBFS). The weighted combiner gains 6.7 dB at
-ss_hot, where the plain one misses the row, and 9.4 dB at ff_cold.
+agree within 0.5 dB (they spread over 0.05 to 0.43 dB). The plain figures combine the same runs'
+codes with w = 1. Every weighted peak lies at 0 dBFS, and the plain ones at 0 to -1 dBFS. The
+weighted combiner gains 7.1 dB at ss_hot, where the plain one misses the row, and 9.9 dB at
+ff_cold.
 
 The timer counts N clock periods while the replica charges from t9 to t15 (bench rc_timer,
 schematic), and the model's logic counts the same N on the block runs' time constant:
 
 | Corner | N | w (logic) | 1/a1 from Rd1 and C1 of the block runs | w against it |
 |---|---|---|---|---|
-| tt | 50 | 0.9922 | 1.0122 | -2.0 % |
-| ss_hot | 65 | 1.2891 | 1.3209 | -2.4 % |
-| ss_cold | 62 | 1.2305 | 1.2568 | -2.1 % |
-| ff_cold | 37 | 0.7344 | 0.7614 | -3.6 % |
+| tt | 50 | 0.9922 | 1.0151 | -2.3 % |
+| ss_hot | 65 | 1.2891 | 1.3187 | -2.2 % |
+| ss_cold | 62 | 1.2305 | 1.2527 | -1.8 % |
+| ff_cold | 37 | 0.7344 | 0.7622 | -3.6 % |
 
 The 1/a1 column takes a1 = 2T / ((Rd1 + Ron) C1) from R and C alone. The loop's real gain is
 about 2 % lower again from the amplifier's finite bandwidth, which a1nom includes, and C1 of the
 extracted netlist reads about 4 % high (`signoff/pending`), which the schematic replica does not
-follow. Scaled to the drawn C1 and with the 2 % loss, these figures put w within 0 to 1.6 % of
+follow. Scaled to the drawn C1 and with the 2 % loss, these figures put w within 0 to 0.9 % of
 the loop's 1/a1 at the four corners (an estimate from the table, not a run).
 
 Under mismatch (bench mismatch, 30 samples at tt_mm, `--samples 30`): opamp1 offset sigma
@@ -167,7 +170,8 @@ other runs on the machine) and the model 52.0 dB. The records hold 64 bins in 19
 figures are coarse. The whole converter's timer counted 49 (w = 0.9727) where the replica's own
 bench and the model count 50 (w = 0.9922); the cause was not traced. The model half of that run
 stopped on a renamed function and was run again on the saved transistor record
-(`benches/sine.py --model-only`).
+(`benches/sine.py --model-only`). That run predates the present DAC driver, whose earlier unequal
+delays gave the model an H2 of -69 dBc at -6 dBFS (datasheet, Model against transistors).
 
 ![Spectra at tt](doc/spectrum_tt.png)
 
