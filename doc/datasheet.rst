@@ -104,7 +104,7 @@ ff_cold (1.98 V, -20 C, res and cap low).
      -
      -
      - mismatch
-     - model, offset and ratios from block runs at tt_mm
+     - model, offset and ratios from block runs at tt_mm, on the earlier DAC driver
    * - Averaged DC code, model against transistors (%FS)
      - at most 0.5
      - 0.033
@@ -227,10 +227,10 @@ ff_cold (1.98 V, -20 C, res and cap low).
      - transistors
    * - Integrator-2 swing at -3 dBFS, 186 kHz, stretch (V)
      - at most 0.3
-     - 0.178
-     - 0.129
-     - 0.142
-     - 0.241
+     - 0.184
+     - 0.146
+     - 0.132
+     - 0.230
      - swing
      - transistors
    * - Replica charge time against its R C (%)

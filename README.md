@@ -82,7 +82,7 @@ was resized.
 | Bias settling from a 1 us supply ramp (us) (a) | at most 5 | 0.88 | 1.08 | 1.12 | 1.00 | startup | schematic |
 | Comparator, latch and buffer path at 1 mV (ns) (a) | at most 18 | 11.1 | 16.0 | 14.7 | 8.0 | quantizer_delay | schematic |
 | Kickback charge that depends on the decision (% of a full-scale sample charge) (b) | at most 0.05 | 0.00028 | 0.00021 | 0.00031 | 0.00021 | kickback | transistors |
-| Integrator-2 swing at -3 dBFS, 186 kHz, stretch (V) | at most 0.3 | 0.178 | 0.129 | 0.142 | 0.241 | swing | transistors |
+| Integrator-2 swing at -3 dBFS, 186 kHz, stretch (V) | at most 0.3 | 0.184 | 0.146 | 0.132 | 0.230 | swing | transistors |
 | Replica charge time against its R C (%) | at most 3 | 1.95 | 1.75 | 1.99 | 1.50 | rc_timer | schematic |
 | Crossing search against a known loop gain (% error) (a) | at most 0.1 | 0.0076 | | | | loop_crossing | none |
 | Outputs unknown after reset in Icarus | 0 | 0 | | | | logic_reset | RTL |
