@@ -14,7 +14,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test sim sim-transistors coefficients combiner datasheet-plots
+.PHONY: all netlists test sim sim-transistors sim-second coefficients combiner datasheet-plots
 all: netlists $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
@@ -54,6 +54,10 @@ sim: all
 
 sim-transistors: all
 	signoff sim signoff/adc.toml sine --corner tt
+
+# a -2 dBFS tone near 21 kHz, whose harmonics up to the ninth fall in the band
+sim-second: all
+	signoff sim signoff/adc.toml sine_second --corner tt
 
 coefficients: $(VENV)/installed
 	$(PYTHON) model/coefficients.py --out doc/coefficients.rst

@@ -149,3 +149,16 @@ def test_half_a_turn_inverts_the_sine(tmp_path, nominal):
     turned = run.run(tmp_path / "turned", nominal, 64, phase=np.pi, **arguments)
     fundamental = [np.fft.rfft(codes["y"] - np.mean(codes["y"]))[1] for codes in (first, turned)]
     assert abs(fundamental[0] + fundamental[1]) < 0.2 * abs(fundamental[0])
+
+
+@pytest.mark.parametrize("level", [0.2, -0.2])
+def test_pulse_edges_move_the_average_by_their_charge(tmp_path, nominal, level):
+    # a pulse of k1 > 0 that starts 1 ns later carries 4 ns / T of a code less
+    base = run.run(tmp_path / "base", nominal, sinc2.SETTLE + sinc2.COUNT, dc=level)
+    expected = 4 * 1e-9 * 6.144e6 * np.mean(base["k1"] != 0)
+    for name, sign in (("dac_delay_low", 1), ("dac_delay_high", -1)):
+        parameters = dict(nominal)
+        parameters[name] += 1e-9
+        late = run.run(tmp_path / name, parameters, sinc2.SETTLE + sinc2.COUNT, dc=level)
+        shift = sinc2.average(late["y"]) - sinc2.average(base["y"])
+        assert sign * shift == pytest.approx(expected, rel=0.1)
