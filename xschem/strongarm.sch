@@ -649,22 +649,6 @@ C {devices/lab_pin.sym} 2420 270 0 1 {name=l137 sig_type=std_logic lab=nqb}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l138 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l139 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2800 -100 0 0 {name=C1
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 2800 -130 0 1 {name=l141 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 2800 -70 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {wire estimate to the code buffer} 2820 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 100 0 0 {name=C2
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 2800 70 0 1 {name=l143 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 2800 130 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {wire estimate to the code buffer} 2820 140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -800 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -800 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -800 -340 0 0 {name=p3 lab=clk}
