@@ -3,16 +3,18 @@ strongarm alone, decision delay at 1 mV overdrive through the code buffer
 
 vdd vdd 0 {vdd}
 
-* sample clock through a kit buffer, loaded by the quantizer's other latches
+* sample clock through a kit buffer, loaded by the quantizer's other latches, whose
+* inputs sit on a quiet source of their own
 vclk clk_src 0 pulse(0 {vdd} {t0-0.5n} 1n 1n {tper/2-1n} {tper})
 rclk clk_src clk_in 50
 xckb clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 cclk clk 0 30f
-xl1 vdd 0 clk tap tap l1q l1qb strongarm
-xl2 vdd 0 clk tap tap l2q l2qb strongarm
-xl3 vdd 0 clk tap tap l3q l3qb strongarm
-xl4 vdd 0 clk tap tap l4q l4qb strongarm
-xl5 vdd 0 clk tap tap l5q l5qb strongarm
+vrest rest 0 0.9
+xl1 vdd 0 clk rest rest l1q l1qb strongarm
+xl2 vdd 0 clk rest rest l2q l2qb strongarm
+xl3 vdd 0 clk rest rest l3q l3qb strongarm
+xl4 vdd 0 clk rest rest l4q l4qb strongarm
+xl5 vdd 0 clk rest rest l5q l5qb strongarm
 
 * ladder tap at 0.9 V: 12 segments either side and its 5.5 pF plate
 vtap tap_src 0 0.9
@@ -39,7 +41,7 @@ ccode code 0 10f
 
 .control
 set num_threads=1
-save clk q qb code vin tap
+save vdd clk q qb code vin tap
 tran 0.1n 0.99u
 
 let tper = 162.76n

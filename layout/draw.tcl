@@ -183,15 +183,17 @@ proc draw_units {kind groups} {
 # and a channel between them with one metal2 track a net. Each unit gets its gate bar,
 # its source and drain straps and one metal3 stub a net to its rail or its track, and
 # each group a tap guard ring. Leaves rail_y, track_y, row_end and extent, the stub
-# positions on each track.
-proc draw_rows {left nmos_groups pmos_groups channel_nets {narrow_gap 160} {narrow_reach 120}} {
+# positions on each track. Spacing can set the gap added beside a narrow unit, how far
+# a narrow unit's stubs may reach past it and the track pitch.
+proc draw_rows {left nmos_groups pmos_groups channel_nets {spacing {}}} {
     global rail_y track_y row_end extent
+    set spacing [dict merge {gap 160 reach 120 pitch 160} $spacing]
     set row(n) [draw_units n $nmos_groups]
     set row(p) [draw_units p $pmos_groups]
 
     set ring_margin 300
     set group_gap 440
-    set track_pitch 160
+    set track_pitch [dict get $spacing pitch]
     foreach kind {n p} rail {vss vdd} {
         foreach group $row($kind) {
             set nets [list [lindex $group 0]]
@@ -237,11 +239,11 @@ proc draw_rows {left nmos_groups pmos_groups channel_nets {narrow_gap 160} {narr
                 lassign $member inst box terminals origin
                 lassign $box x1 y1 x2 y2
                 set narrow [expr {$x2 - $x1 < 800}]
-                set reach [expr {$narrow ? $narrow_reach : 0}]
+                set reach [expr {$narrow ? [dict get $spacing reach] : 0}]
                 if {$x == $start} {
                     set dx [expr {$x + $ring_margin - $x1}]
                 } else {
-                    set dx [expr {$x + 160 + $narrow_gap * ($narrow + $previous) - $x1}]
+                    set dx [expr {$x + 160 + [dict get $spacing gap] * ($narrow + $previous) - $x1}]
                 }
                 if {$kind eq "n"} {
                     set dy [expr {$rail_y(n) + $ring_margin - $y1}]
@@ -339,8 +341,8 @@ proc draw_rows {left nmos_groups pmos_groups channel_nets {narrow_gap 160} {narr
 }
 
 # supplies that also run in the channel reach their rails at the left end, then the
-# rails from their own left ends and the channel tracks
-proc draw_channel {left vss_left vdd_left right} {
+# rails from their own left ends and the channel tracks of the width given
+proc draw_channel {left vss_left vdd_left right {track_width 80}} {
     global rail_y track_y extent
     foreach net {vss vdd} kind {n p} {
         if {[dict exists $extent $net]} {
@@ -354,7 +356,7 @@ proc draw_channel {left vss_left vdd_left right} {
     hwire metal2 $vss_left $right $rail_y(n) 100
     hwire metal2 $vdd_left $right $rail_y(p) 100
     dict for {net xs} $extent {
-        hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [dict get $track_y $net] 80
+        hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [dict get $track_y $net] $track_width
     }
 }
 

@@ -5,4 +5,9 @@
 xlo vdd vss clk tlo vin qlo qlob strongarm
 xmid vdd vss clk tmid vin qmid qmidb strongarm
 xhi vdd vss clk thi vin qhi qhib strongarm
+
+* wire estimates to the code buffers
+cwlo qlo vss 10f
+cwmid qmid vss 10f
+cwhi qhi vss 10f
 .ends
