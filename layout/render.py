@@ -12,6 +12,7 @@ def main():
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1000)
     parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"))
+    parser.add_argument("--label-size", type=float, metavar="UM")
     args = parser.parse_args()
 
     layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
@@ -22,6 +23,12 @@ def main():
     view.load_layout(args.gds, True)
     view.load_layer_props(layers)
     view.max_hier()
+
+    # Magic's labels are tiny in a wide cell, so draw them in a stroke font of a fixed size
+    if args.label_size:
+        view.set_config("text-font", "1")
+        view.set_config("apply-text-trans", "false")
+        view.set_config("default-text-size", str(args.label_size))
     if args.window:
         box = db.DBox(*args.window)
     else:
