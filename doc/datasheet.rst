@@ -428,3 +428,16 @@ two rows with dummies, and C1 and the Miller capacitor as single MIM plates. Its
 extraction are signed off by ``signoff/integrator1.toml``.
 
 .. image:: integrator1_layout.png
+
+strongarm is drawn by ``layout/strongarm.tcl`` (107.7 x 26.2 um) on the same device rows and
+channel as the amplifier of integrator1 (``layout/draw.tcl``). The input pair and its
+charge-return copies M27 and M28 share one row of one-finger units in common-centroid order
+(E A B F F B A E) between dummies, and the cross-coupled nfets and pfets are each interdigitated
+between dummies. The clock devices, the output inverters and the NAND latch are placed in their
+own groups, each group in its own tap ring. Its DRC, LVS and extraction are checked by
+``signoff/strongarm.toml``, whose row (the decision at 1 mV through the code buffer) the drawn
+latch does not yet meet. Its channel wiring adds 12 to 18 fF on dp, dn, op and on, and the
+extracted latch decides in 21.9 ns at tt against 8.4 ns on its schematic, so the converter
+keeps the schematic latch (see ``signoff/pending``).
+
+.. image:: strongarm_layout.png

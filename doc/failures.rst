@@ -316,3 +316,44 @@ pi in a parameter expression
 Two runs of one bench on one folder
    Two ``signoff sim`` runs of the same bench at different corners collide on
    build/signoff/adc.sim.BENCH; ``--out`` gives each its own folder.
+
+Layout of the StrongARM latch
+-----------------------------
+
+Contacts read at half their place
+   Magic writes a generated cell that lies wholly on its 10 nm grid without a magscale line, in
+   10 nm units, and the contact reader took those as 5 nm units. The gate bar of M33 then crossed
+   its source strip (inp shorted to clk). The reader scales by the cell's magscale.
+
+Two straps on one short finger
+   The straps of a unit sit over its strips at a quarter of their height either side of the
+   middle, which leaves no room on fingers of 1 um or less, and a one-finger unit of 0.15 um
+   length has its strips 0.44 um apart. Such a unit's source and drain strips go on in metal1
+   past the end away from the gate, to straps 0.35 and 0.9 um beyond it.
+
+Metal3 notch between one net's pads
+   Where source and drain of M33 and M34 are both clk, the two via2 pads on one stub left a
+   notch of 0.14 um (met3.2). The stub is widened to the pads between them.
+
+Stubs crowded out
+   With narrow units closer than 2.4 um the stubs of one unit took the places that the next one
+   needed, and units with three nets failed to find room. The latch's rows use a gap of 2.0 um,
+   a reach of 1 um past each unit and a track pitch of 0.55 um.
+
+Latches on the tap in the bench
+   The bench first loaded the clock with five more latches whose inputs sat on the tap, and
+   their kick on the 12 kOhm tap moved the trip point by more than 1 mV, so the 1 mV decisions
+   failed in the schematic too. Their inputs sit on a quiet source of their own.
+
+Drawn latch three times slower
+   The first placement ran the clock, inputs and latch nodes along 90 um tracks side by side
+   (on to op 9.9 fF, clk to inp 7.3 fF), and the extracted latch missed 1 mV decisions. With
+   its groups reordered so that each net stays local, its tracks 0.15 um wide and op and on
+   apart, it still carries 12 to 18 fF of wiring on dp, dn, op and on, and the decision at 1 mV
+   takes 21.9 ns at tt against 8.4 ns on the schematic (bench strongarm_alone). Not fixed: the
+   row of metal3 stubs to a shared channel is too long for this cell, which needs local wiring.
+
+Stronger tail breaks the high taps
+   A tail of L 2 or 3 in place of 6 brings the drawn latch back to 9.1 to 12.4 ns at tt, but the
+   schematic quantizer then misses the 1 mV fall at the 1.05 V taps, because the charge-return
+   devices are sized on the trip point of the L 6 tail. The tail stays at L 6.

@@ -23,7 +23,7 @@ set nmos_groups {
         F {M28 nfet_01v8_lvt 3 0.5 1 kd inn kd}
         D {DN nfet_01v8_lvt 3 0.5 1 vss vss vss}}}
     {vss {C T E} {
-        T {M0 nfet_01v8 0.42 2 1 tail clk vss}
+        T {M0 nfet_01v8 0.42 6 1 tail clk vss}
         C {M33 nfet_01v8_lvt 0.55 0.5 1 clk inp clk}
         E {M34 nfet_01v8_lvt 0.55 0.5 1 clk inn clk}}}
     {vss {H L} {

@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {matched to M1} 430 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M0
 W=0.42
-L=2
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 220 470 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 530 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l11 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {weak long tail for a slow drain slew that spares the neighbours on a shared input; L 2, not 6, because the drawn wiring adds 12 to 18 fF on dp, dn, op and on} 230 540 0 0 0.2 0.2 {}
+T {weak long tail, the slow drain slew keeps the kick of the neighbours on a shared 300 Ohm input below 1 mV} 230 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M3
 W=2
 L=0.15

@@ -192,8 +192,8 @@ SKY130 PDK under `$PDK_ROOT` (default /opt/pdk, with PDK defaulting to sky130A) 
 The Python packages of `requirements.txt` are installed by make into `build/venv`. `.ci/run`
 runs `make test`. `make sim` runs about two CPU-hours of ngspice.
 
-Other targets: `make layout` draws integrator1 into `build/layout/`, `make layout-image`
-renders `doc/integrator1_layout.png` from it, `make model` builds the model and the logic
+Other targets: `make layout` draws integrator1 and strongarm into `build/layout/`, `make
+layout-image` renders `doc/integrator1_layout.png` and `doc/strongarm_layout.png` from them, `make model` builds the model and the logic
 testbench in Verilator, `make logic-bench` runs that testbench, `make rtl-test` the Icarus
 testbench, `make logic-flow` the OpenROAD flow of the logic with its timing at both corners,
 `make coefficients` and `make combiner` write `doc/coefficients.rst` and `doc/combiner.rst`
@@ -211,6 +211,7 @@ in CI and is not part of this repository. Two configurations hold the specificat
 |---|---|---|
 | `signoff/adc.toml` | models | every row of the converter: on transistors at the four corners of `signoff/adc.limits.toml`, on the model with its block runs at the same corners, and the logic's testbenches and flow |
 | `signoff/integrator1.toml` | analog | the drawn first integrator alone: DRC (KLayout and Magic), LVS, extraction and the row of `signoff/integrator1.limits.toml` |
+| `signoff/strongarm.toml` | analog | the drawn StrongARM latch alone: DRC, LVS, extraction and its own row (decision at 1 mV through the code buffer, `benches/strongarm_alone.sp`) at the four corners of the lock |
 
 The `.limits.toml` files are committed copies of the locked limits. Only a run whose last line
 is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in
@@ -222,6 +223,7 @@ Planted faults, each a patch applied to a copy of the project:
 |---|---|---|
 | `tests/faults/miller_cap_decimal.patch` | opamp's Miller capacitor ten times too small | pm_integrator2 |
 | `tests/faults/cascode_source_swap.patch` | the drawing gives cascode M1C the source net of M2C | LVS of integrator1 |
+| `tests/faults/latch_gate_swap.patch` | the drawing gives the cross-coupled nfets M3 and M4 their own drains as gates | LVS of strongarm |
 | `tests/faults/timer_capacitor_bus.patch` | the replica capacitor entered as one plate, CT, for the bus CT[2:0] | sndr_peak (model) |
 | `tests/faults/combiner_difference_sign.patch` | the combiner forms d as k2[n-1] - k2[n] | logic_bench |
 
@@ -230,7 +232,7 @@ Planted faults, each a patch applied to a copy of the project:
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells: opamp, opamp1, integrator1, integrator2, strongarm, ladder, dac_driver, bias, rc_timer |
-| layout | Magic script of integrator1 and the KLayout renderer of its picture |
+| layout | Magic scripts of integrator1 and strongarm, the device rows and wiring procedures they share (`draw.tcl`), and the KLayout renderer of their pictures |
 | spice | levels above the cells: quantizer, modulator, converter (logic through d_cosim) |
 | rtl | conversion logic with the timer control in SystemVerilog, its Icarus testbench and the d_cosim wrapper |
 | model | real-number model of the modulator and its logic testbench (Verilator), their runner, the discrete-time cascade and the choice of a1, a2 and the combiner |
