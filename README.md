@@ -113,6 +113,31 @@ block runs of the model read C1 4.1 % above the drawn 3.224 pF at tt, so the mod
 4 % low and its timer's w, which follows the schematic replica, about 4 % below the ideal
 1/a1 of the extracted netlist.
 
+### Drawn StrongARM latch
+
+The latch is drawn in Magic too (`layout/strongarm.tcl`, 107.7 x 26.2 um,
+`doc/strongarm_layout.png`) and passes DRC and LVS in `signoff/strongarm.toml`, but the drawn
+cell is too slow, so the converter's benches keep simulating its schematic. Its channel wiring
+adds 12 to 18 fF on dp, dn, op and on. The figures below come from `signoff sim` runs of this
+commit's layout with the cell's layout key set in `signoff/adc.toml` for the run (not
+committed), against the schematic figures of the table above:
+
+| Corner | Block alone, 1 mV (ns) schematic / extracted | quantizer_settle (ns) schematic / extracted | kickback_code (%) schematic / extracted |
+|---|---|---|---|
+| tt | 8.41 / 21.92 | 11.1 / 30.3 | 0.00028 / 0.00030 |
+| ss_hot | 12.59 / 31.50 | 16.0 / 42.2 | 0.00021 / 0.00040 |
+| ss_cold | 10.88 / 27.64 | 14.7 / 39.8 | 0.00031 / 0.00063 |
+| ff_cold | 5.89 / 15.59 | 8.0 / 22.3 | 0.00021 / 0.00035 |
+
+The extracted quantizer misses its 18 ns row at every corner (`signoff/pending`). The block row
+comes from `benches/strongarm_alone.sp` (one latch on a 12 kOhm tap with its 5.5 pF plate and a
+300 Ohm, 0.5 pF input, its clock through buf_4 with five more latches, q into buf_2). With
+extracted latches in every quantizer and timer, `dc` at tt gave an error of 0.256 %FS, a model
+error of 0.430 %FS (0.199 with the schematic latch, because the model's trip points come from
+block runs of the slower latch) and 0.891 mW. Its two transients took 225.9 and 227.3 s of CPU
+time for 110,420 and 107,400 iterations and 28,294 and 27,447 time points, about the counts of
+the schematic runs, so the extracted latches do not slow the converter's transients.
+
 ### Model
 
 The model (`model/adc_model.sv`, top `model/model_top.sv`) integrates both RC integrators exactly
