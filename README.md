@@ -116,6 +116,31 @@ block runs of the model read C1 4.3 % above the drawn 3.224 pF at tt, so the mod
 4 % low and its timer's w, which follows the schematic replica, about 4 % below the ideal
 1/a1 of the extracted netlist.
 
+### Drawn StrongARM latch
+
+The latch is drawn in Magic too (`layout/strongarm.tcl`, 107.7 x 26.2 um,
+`doc/strongarm_layout.png`) and passes DRC and LVS in `signoff/strongarm.toml`, but the drawn
+cell is too slow, so the converter's benches keep simulating its schematic. Its channel wiring
+adds 12 to 18 fF on dp, dn, op and on. The figures below come from `signoff sim` runs of this
+commit's layout with the cell's layout key set in `signoff/adc.toml` for the run (not
+committed), against the schematic figures of the table above:
+
+| Corner | Block alone, 1 mV (ns) schematic / extracted | quantizer_settle (ns) schematic / extracted | kickback_code (%) schematic / extracted |
+|---|---|---|---|
+| tt | 8.41 / 21.92 | 11.1 / 30.3 | 0.00028 / 0.00030 |
+| ss_hot | 12.59 / 31.50 | 16.0 / 42.2 | 0.00021 / 0.00040 |
+| ss_cold | 10.88 / 27.64 | 14.7 / 39.8 | 0.00031 / 0.00063 |
+| ff_cold | 5.89 / 15.59 | 8.0 / 22.3 | 0.00021 / 0.00035 |
+
+The extracted quantizer misses its 18 ns row at every corner (`signoff/pending`). The block row
+comes from `benches/strongarm_alone.sp` (one latch on a 12 kOhm tap with its 5.5 pF plate and a
+300 Ohm, 0.5 pF input, its clock through buf_4 with five more latches, q into buf_2). With
+extracted latches in every quantizer and timer, `dc` at tt gave an error of 0.256 %FS, a model
+error of 0.430 %FS (0.199 with the schematic latch, because the model's trip points come from
+block runs of the slower latch) and 0.891 mW. Its two transients took 225.9 and 227.3 s of CPU
+time for 110,420 and 107,400 iterations and 28,294 and 27,447 time points, about the counts of
+the schematic runs, so the extracted latches do not slow the converter's transients.
+
 ### Model
 
 The model (`model/adc_model.sv`, top `model/model_top.sv`) integrates both RC integrators exactly
@@ -197,8 +222,8 @@ SKY130 PDK under `$PDK_ROOT` (default /opt/pdk, with PDK defaulting to sky130A) 
 The Python packages of `requirements.txt` are installed by make into `build/venv`. `.ci/run`
 runs `make test`. `make sim` runs about two CPU-hours of ngspice.
 
-Other targets: `make layout` draws integrator1 into `build/layout/`, `make layout-image`
-renders `doc/integrator1_layout.png` from it, `make model` builds the model and the logic
+Other targets: `make layout` draws integrator1 and strongarm into `build/layout/`, `make
+layout-image` renders `doc/integrator1_layout.png` and `doc/strongarm_layout.png` from them, `make model` builds the model and the logic
 testbench in Verilator, `make logic-bench` runs that testbench, `make rtl-test` the Icarus
 testbench, `make logic-flow` the OpenROAD flow of the logic with its timing at both corners,
 `make coefficients` and `make combiner` write `doc/coefficients.rst` and `doc/combiner.rst`
@@ -216,6 +241,7 @@ in CI and is not part of this repository. Two configurations hold the specificat
 |---|---|---|
 | `signoff/adc.toml` | models | every row of the converter: on transistors at the four corners of `signoff/adc.limits.toml`, on the model with its block runs at the same corners, and the logic's testbenches and flow |
 | `signoff/integrator1.toml` | analog | the drawn first integrator alone: DRC (KLayout and Magic), LVS, extraction and the row of `signoff/integrator1.limits.toml` |
+| `signoff/strongarm.toml` | analog | the drawn StrongARM latch alone: DRC, LVS, extraction and its own row (decision at 1 mV through the code buffer, `benches/strongarm_alone.sp`) at the four corners of the lock |
 
 The `.limits.toml` files are committed copies of the locked limits. Only a run whose last line
 is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in
@@ -227,6 +253,7 @@ Planted faults, each a patch applied to a copy of the project:
 |---|---|---|
 | `tests/faults/miller_cap_decimal.patch` | opamp's Miller capacitor ten times too small | pm_integrator2 |
 | `tests/faults/cascode_source_swap.patch` | the drawing gives cascode M1C the source net of M2C | LVS of integrator1 |
+| `tests/faults/latch_gate_swap.patch` | the drawing gives the cross-coupled nfets M3 and M4 their own drains as gates | LVS of strongarm |
 | `tests/faults/timer_capacitor_bus.patch` | the replica capacitor entered as one plate, CT, for the bus CT[2:0] | sndr_peak (model) |
 | `tests/faults/combiner_difference_sign.patch` | the combiner forms d as k2[n-1] - k2[n] | logic_bench |
 
@@ -235,7 +262,7 @@ Planted faults, each a patch applied to a copy of the project:
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells: opamp, opamp1, integrator1, integrator2, strongarm, ladder, dac_driver, bias, rc_timer |
-| layout | Magic script of integrator1 and the KLayout renderer of its picture |
+| layout | Magic scripts of integrator1 and strongarm, the device rows and wiring procedures they share (`draw.tcl`), and the KLayout renderer of their pictures |
 | spice | levels above the cells: quantizer, modulator, converter (logic through d_cosim) |
 | rtl | conversion logic with the timer control in SystemVerilog, its Icarus testbench and the d_cosim wrapper |
 | model | real-number model of the modulator and its logic testbench (Verilator), their runner, the discrete-time cascade and the choice of a1, a2 and the combiner |
