@@ -1,4 +1,4 @@
-CELLS := opamp opamp1 integrator1 integrator2 strongarm ladder dac_driver bias rc_timer
+CELLS := opamp opamp1 integrator1 integrator2 strongarm ladder dac_driver bias rc_timer chopper
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -16,11 +16,11 @@ RESET_RELEASE = 1.8e-6
 # sample periods from reset release to the first valid code (RECOVERY in rtl/adc_logic.sv)
 FIRST_CODE = 4
 IMAGE = ROOT / "build/rtl/adc_logic_cosim.vvp"
-LEVELS = ("quantizer.spice", "modulator.spice", "adc.spice")
-# signed output word and unsigned weight, both with eight fractional bits
-CODE_BITS = 13
-WEIGHT_BITS = 10
-FRACTION = 256
+LEVELS = ("quantizer.spice", "timer.spice", "modulator.spice", "adc.spice")
+# signed output word and unsigned weight, both with twelve fractional bits
+CODE_BITS = 17
+WEIGHT_BITS = 14
+FRACTION = 4096
 CODE_NODES = tuple(f"code{bit}" for bit in range(CODE_BITS))
 WEIGHT_NODES = tuple(f"w{bit}" for bit in range(WEIGHT_BITS))
 

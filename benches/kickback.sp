@@ -1,5 +1,6 @@
 quantizer kickback into integrator 1 against the level of v1
 .include ../spice/quantizer.spice
+.include ../spice/timer.spice
 .include ../spice/modulator.spice
 .param period=162.76n
 .param start=200n
@@ -29,8 +30,8 @@ rsource signal vin 1k
 * sample clock as the logic drives it, high for half a period
 vsample sclk 0 pulse(0 {vdd} {start} 100p 100p {period/2 - 100p} {period})
 
-* timer idle: its latch clock and switch held low
-xmod vdd 0 vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi 0 0 tlow thigh modulator
+* timer idle: its latch clock, switches and chopper held low
+xmod vdd 0 vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi 0 0 0 0 tlow thigh modulator
 .ic v(xmod.v1)={level} v(xmod.xint1.vg)={vcm} v(xmod.v2)={level2} v(xmod.xint2.vg)={vcm}
 
 .control

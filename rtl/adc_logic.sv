@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module adc_logic #(
-    // nominal loop gain with its bandwidth loss, and the timer count at nominal R C
-    parameter real A1 = 1.03 * 0.98,
-    parameter int  N0 = 50
+    // nominal loop gain, and the mean timer count at nominal R C that gives w = 1/a1 of the running loop
+    parameter real A1 = 1.03,
+    parameter real N0 = 50.0
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -18,9 +18,11 @@ module adc_logic #(
     output logic               pwm2,
     output logic               timer_discharge,
     output logic               timer_clock,
-    output logic signed [12:0] code,
+    output logic               timer_dither,
+    output logic               timer_chop,
+    output logic signed [16:0] code,
     output logic               code_valid,
-    output logic [9:0]         weight
+    output logic [13:0]        weight
 );
 
     // reset: asserted at once, released on a rising edge
@@ -148,22 +150,24 @@ module adc_logic #(
         .timer_high      (timer_high),
         .timer_discharge (timer_discharge),
         .timer_clock     (timer_clock),
+        .timer_dither    (timer_dither),
+        .timer_chop      (timer_chop),
         .weight          (weight)
     );
 
-    // combiner y[n] = k1[n-1] - w (k2[n] - k2[n-1]), eight fractional bits, loaded at 2T/8
-    logic [9:0]         weight_used;
+    // combiner y[n] = k1[n-1] - w (k2[n] - k2[n-1]), twelve fractional bits, loaded at 2T/8
+    logic [13:0]        weight_used;
     logic signed [3:0]  difference;
-    logic signed [12:0] weighted, combined;
+    logic signed [16:0] weighted, combined;
 
-    assign weight_used = plain ? 10'd256 : weight;
+    assign weight_used = plain ? 14'd4096 : weight;
     assign difference  = $signed({2'b00, k2}) - $signed({2'b00, k2_last});
     assign weighted    = $signed({3'b000, weight_used}) * difference;
-    assign combined    = $signed({3'b000, k1_last, 8'h00}) - weighted;
+    assign combined    = $signed({3'b000, k1_last, 12'h000}) - weighted;
 
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
-            code       <= 13'sd0;
+            code       <= 17'sd0;
             code_valid <= 1'b0;
         end else if (phase == 2'd0) begin
             code       <= combined;

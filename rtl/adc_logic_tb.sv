@@ -8,7 +8,8 @@ module adc_logic_tb;
     localparam int CLOCK = 2 * EIGHTH;
     localparam int ROUNDS = 2;
     localparam int DE_BRUIJN = 16 * ROUNDS + 1;
-    localparam int CODES = 600;
+    localparam int CODES = 6150;
+    localparam int RECORDED_CODES = 600;
     localparam int FIRST_VALID = 4;         // period of the first valid code after reset
     localparam string RECORDED = "tests/cases/cascade_codes.txt";
 
@@ -17,16 +18,22 @@ module adc_logic_tb;
     localparam int PLAIN_UNTIL = 480;
 
     // timer runs, counted in clock edges from the first rise of sample_clk
-    localparam int FIRST_START = 1023;
-    localparam int INTERVAL = 1024;
+    // Averages of 32 runs: the first counts 63 in every run and loads w, the second counts 64
+    // and moves w one step, and the third holds a run that never sees timer_high and leaves w.
+    localparam real A1 = 1.03;
+    localparam real N0 = 50.0;
+    localparam int FIRST_START = -1;
+    localparam int INTERVAL = 256;
     localparam int DISCHARGE = 32;
+    localparam int RUNS = 32;
     localparam int LATCH_DELAY = 5000;
-    localparam int MEASUREMENTS = 2;
+    localparam int MEASUREMENTS = 3 * RUNS;
+    localparam int UNMEASURED = 2 * RUNS + 5;
     localparam longint LOW_AFTER = 300000;
     localparam longint HIGH_AFTER = 2850000;
     localparam int COUNT_MEASURED = 63;
-    localparam logic [9:0] WEIGHT_RESET = 10'd254;     // round(256 / (1.03 * 0.98))
-    localparam logic [9:0] WEIGHT_MEASURED = 10'd320;  // round(63 * 256 / (1.03 * 0.98 * 50))
+    localparam logic [13:0] WEIGHT_RESET = 14'd3977;     // round(4096 / 1.03)
+    localparam logic [13:0] WEIGHT_MEASURED = 14'd5010;  // 32 x 63 x round(2^24 / (1.03 x 50 x 32)) / 4096
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -35,11 +42,11 @@ module adc_logic_tb;
     logic       plain = 1'b0;
     logic       timer_low = 1'b0;
     logic       timer_high = 1'b0;
-    logic       sample_clk, pwm1, pwm1_n, pwm2, timer_discharge, timer_clock, code_valid;
-    logic signed [12:0] code;
-    logic [9:0] weight;
+    logic       sample_clk, pwm1, pwm1_n, pwm2, timer_discharge, timer_clock, timer_dither, timer_chop, code_valid;
+    logic signed [16:0] code;
+    logic [13:0] weight;
 
-    adc_logic dut (.*);
+    adc_logic #(.A1(A1), .N0(N0)) dut (.*);
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -78,18 +85,19 @@ module adc_logic_tb;
         end
         if (file != 0) $fclose(file);
         recorded = k1_recorded.size();
-        if (recorded < CODES - DE_BRUIJN) begin
-            $display("fail: %s holds %0d code pairs, %0d needed", RECORDED, recorded, CODES - DE_BRUIJN);
+        if (recorded < RECORDED_CODES - DE_BRUIJN) begin
+            $display("fail: %s holds %0d code pairs, %0d needed", RECORDED, recorded, RECORDED_CODES - DE_BRUIJN);
             failures++;
         end
 
+        // the recorded codes repeat until the timer's averages are done
         for (int n = 0; n < CODES; n++) begin
-            if (n < DE_BRUIJN || n - DE_BRUIJN >= recorded) begin
+            if (n < DE_BRUIJN || recorded == 0) begin
                 k1_code[n] = de_bruijn(n);
                 k2_code[n] = de_bruijn(16 - (n + 5) % 16);
             end else begin
-                k1_code[n] = k1_recorded[n - DE_BRUIJN];
-                k2_code[n] = k2_recorded[n - DE_BRUIJN];
+                k1_code[n] = k1_recorded[(n - DE_BRUIJN) % recorded];
+                k2_code[n] = k2_recorded[(n - DE_BRUIJN) % recorded];
             end
             plain_code[n] = n >= PLAIN_FROM && n < PLAIN_UNTIL;
         end
@@ -192,6 +200,8 @@ module adc_logic_tb;
             at = last_edge();
             failures += check(timer_discharge === discharging(at), $sformatf("timer_discharge %b after edge %0d", timer_discharge, at));
             failures += check(timer_clock === (!clk && running(at)), $sformatf("timer_clock %b after edge %0d", timer_clock, at));
+            failures += check(timer_dither === dithering(at), $sformatf("timer_dither %b after edge %0d", timer_dither, at));
+            failures += check(timer_chop === chopped(at), $sformatf("timer_chop %b after edge %0d", timer_chop, at));
             failures += check(weight === weight_after(at), $sformatf("weight %0d after edge %0d", weight, at));
         end
     end
@@ -210,9 +220,9 @@ module adc_logic_tb;
         return after <= EIGHTH ? 0 : (after - EIGHTH + CLOCK - 1) / CLOCK;
     endfunction
 
-    // the second run never sees timer_high, so its count saturates and w stays
     function automatic longint high_after(input int run);
-        return run == 0 ? HIGH_AFTER : 0;
+        if (run == UNMEASURED) return 0;
+        return run < RUNS ? HIGH_AFTER : HIGH_AFTER + CLOCK;
     endfunction
 
     function automatic int low_edge(input int run);
@@ -220,18 +230,31 @@ module adc_logic_tb;
     endfunction
 
     function automatic int expected_count(input int run);
-        if (high_after(run) == 0) return 256;
+        if (high_after(run) == 0) return 0;
         return decisions_before(high_after(run)) - decisions_before(LOW_AFTER);
     endfunction
 
+    // a run that sees no timer_high ends with its interval
     function automatic int finish_edge(input int run);
-        return low_edge(run) + (expected_count(run) > 255 ? 256 : expected_count(run));
+        if (expected_count(run) == 0) return FIRST_START + (run + 1) * INTERVAL;
+        return low_edge(run) + expected_count(run);
     endfunction
 
     function automatic bit discharging(input int at);
-        for (int run = 0; run < MEASUREMENTS; run++)
+        for (int run = 0; run <= MEASUREMENTS; run++)
             if (at >= open_edge(run) - DISCHARGE && at < open_edge(run)) return 1'b1;
         return 1'b0;
+    endfunction
+
+    // run r chops when odd and dithers for r / 2 mod 8 periods after the switch opens
+    function automatic bit dithering(input int at);
+        for (int run = 0; run < MEASUREMENTS; run++)
+            if (at >= open_edge(run) && at < open_edge(run) + (run / 2) % 8) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic bit chopped(input int at);
+        return ((at - FIRST_START) / INTERVAL) % 2;
     endfunction
 
     function automatic bit running(input int at);
@@ -240,13 +263,18 @@ module adc_logic_tb;
         return 1'b0;
     endfunction
 
-    function automatic logic [9:0] weight_after(input int at);
-        return at >= finish_edge(0) ? WEIGHT_MEASURED : WEIGHT_RESET;
+    // w changes on the last edge of each average
+    function automatic logic [13:0] weight_after(input int at);
+        if (at >= FIRST_START + 2 * RUNS * INTERVAL) return WEIGHT_MEASURED + 14'd1;
+        if (at >= FIRST_START + RUNS * INTERVAL) return WEIGHT_MEASURED;
+        return WEIGHT_RESET;
     endfunction
 
     initial begin
         wait (period == 0);
         failures += check(expected_count(0) == COUNT_MEASURED, $sformatf("testbench timing gives a count of %0d", expected_count(0)));
+        failures += check(WEIGHT_MEASURED - 4096.0 * COUNT_MEASURED / (A1 * N0) < 1.0
+                          && 4096.0 * COUNT_MEASURED / (A1 * N0) - WEIGHT_MEASURED < 1.0, "the measured weight is off w = N / (A1 N0)");
         failures += check(finish_edge(MEASUREMENTS - 1) < 4 * CODES - 8, "the last timer run ends after the coded periods");
     end
 
@@ -257,17 +285,18 @@ module adc_logic_tb;
     always @(posedge timer_discharge) measurement++;
     always @(negedge timer_discharge) opened = $time;
 
+    // a chopped latch decides the other way
     always @(posedge timer_clock) if (measurement >= 0 && measurement < MEASUREMENTS) begin
-        timer_low <= #(LATCH_DELAY) $time - opened >= LOW_AFTER;
-        timer_high <= #(LATCH_DELAY) high_after(measurement) != 0 && $time - opened >= high_after(measurement);
+        timer_low <= #(LATCH_DELAY) ($time - opened >= LOW_AFTER) ^ timer_chop;
+        timer_high <= #(LATCH_DELAY) (high_after(measurement) != 0 && $time - opened >= high_after(measurement)) ^ timer_chop;
     end
 
     // count one edge before each run ends
     always @(negedge clk) if (period >= 0) begin
         for (int run = 0; run < MEASUREMENTS; run++) begin
             if (last_edge() == finish_edge(run) - 1) begin
-                if (expected_count(run) > 255)
-                    failures += check(dut.timer.count === 8'd255, $sformatf("count %0d at the end of saturated run %0d", dut.timer.count, run));
+                if (expected_count(run) == 0)
+                    failures += check(dut.timer.measured === 1'b0, $sformatf("run %0d measured without timer_high", run));
                 else
                     failures += check(dut.timer.count_next === 8'(expected_count(run)),
                                       $sformatf("count %0d in run %0d, expected %0d", dut.timer.count_next, run, expected_count(run)));
@@ -280,19 +309,19 @@ module adc_logic_tb;
     always @(negedge clk) if (code_valid === 1'b1) begin
         valids++;
         if (period >= 1 && period < CODES) begin
-            logic signed [12:0] y;
-            logic [9:0] w;
-            w = plain_code[period] ? 10'd256 : weight_after(4 * period);
-            y = 13'sd256 * $signed({11'd0, k1_code[period - 1]})
-                - $signed({3'd0, w}) * ($signed({11'd0, k2_code[period]}) - $signed({11'd0, k2_code[period - 1]}));
-            failures += check(code === y, $sformatf("code %0d/256 in period %0d, expected %0d/256 (plain %0b)",
+            logic signed [16:0] y;
+            logic [13:0] w;
+            w = plain_code[period] ? 14'd4096 : weight_after(4 * period);
+            y = 17'sd4096 * $signed({15'd0, k1_code[period - 1]})
+                - $signed({3'd0, w}) * ($signed({15'd0, k2_code[period]}) - $signed({15'd0, k2_code[period - 1]}));
+            failures += check(code === y, $sformatf("code %0d/4096 in period %0d, expected %0d/4096 (plain %0b)",
                                                     code, period, y, plain_code[period]));
         end
     end
 
     // unknown outputs from the reset on
     // Icarus gives $isunknown of a concatenation as 1, so the outputs are gathered on a wire first.
-    wire [29:0] outputs = {sample_clk, pwm1, pwm1_n, pwm2, timer_discharge, timer_clock, code, code_valid, weight};
+    wire [38:0] outputs = {sample_clk, pwm1, pwm1_n, pwm2, timer_discharge, timer_clock, timer_dither, timer_chop, code, code_valid, weight};
     bit watch = 1'b0;
 
     always @(clk) if (watch) begin
@@ -308,8 +337,9 @@ module adc_logic_tb;
         #2000;
         watch = 1'b1;
         if ($isunknown(outputs)) unknown_outputs++;
-        failures += check({sample_clk, pwm1, pwm1_n, pwm2, code_valid, timer_discharge, timer_clock} === 7'b0010000, "levels in reset");
-        failures += check(code === 13'sd0, "code in reset");
+        failures += check({sample_clk, pwm1, pwm1_n, pwm2, code_valid, timer_discharge, timer_clock, timer_dither, timer_chop} === 9'b001001000,
+                          "levels in reset");
+        failures += check(code === 17'sd0, "code in reset");
         failures += check(weight === WEIGHT_RESET, "weight in reset");
 
         #(5 * PERIOD + 7000) rst_n = 1'b1;

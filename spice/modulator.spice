@@ -1,5 +1,5 @@
 .subckt modulator vdd vss vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi
-+ tclock tdischarge tlow thigh
++ tclock tdischarge tdither tchop tlow thigh
 
 * bias
 xbias vdd vss ib1 ib2 bias
@@ -46,15 +46,19 @@ xdac1c vdd vss vrefp vrefn drive1c dac1c dac_driver
 xdac2 vdd vss vrefp vrefn drive2 dac2 dac_driver
 
 * replica of the stage-1 time constant, for the combiner's weight
-xtimer vdd vss vrefp vrefn t9 t15 clkt discharge tlowq thighq rc_timer
+xtimer vdd vss vrefp vrefn t9 t15 clkt discharge dither chop tlowq thighq timer
 
 * timer clock and switch control from the logic, latch outputs to the logic, wire estimates
 xbufclkt tclock vss vss vdd vdd clkt sky130_fd_sc_hd__buf_2
 xbufdischarge tdischarge vss vss vdd vdd discharge sky130_fd_sc_hd__buf_2
+xbufdither tdither vss vss vdd vdd dither sky130_fd_sc_hd__buf_2
+xbufchop tchop vss vss vdd vdd chop sky130_fd_sc_hd__buf_2
 xbuftlow tlowq vss vss vdd vdd tlow sky130_fd_sc_hd__buf_2
 xbufthigh thighq vss vss vdd vdd thigh sky130_fd_sc_hd__buf_2
 cclkt clkt vss 20f
 cdischarge discharge vss 10f
+cdither dither vss 10f
+cchop chop vss 10f
 ctlow tlow vss 10f
 cthigh thigh vss 10f
 

@@ -6,7 +6,7 @@ from benches import converter
 VDD = 1.8
 
 
-def write_codes(path, codes, period=converter.PERIOD, undefined=None, weight=254):
+def write_codes(path, codes, period=converter.PERIOD, undefined=None, weight=4068):
     """A wrdata file with a valid pulse of a quarter period for each code, bits as rail levels.
 
     codes are in code units, weight is the weight word.
@@ -14,8 +14,8 @@ def write_codes(path, codes, period=converter.PERIOD, undefined=None, weight=254
     step = period / 40
     rows = []
     for index, code in enumerate(codes):
-        word = round(code * 256) & 0x1FFF
-        bits = [word >> bit & 1 for bit in range(13)] + [weight >> bit & 1 for bit in range(10)]
+        word = round(code * 4096) & 0x1FFFF
+        bits = [word >> bit & 1 for bit in range(17)] + [weight >> bit & 1 for bit in range(14)]
         for point in range(40):
             time = (index + 1) * period + point * step
             valid = VDD if 5 <= point < 15 else 0.0
@@ -23,14 +23,14 @@ def write_codes(path, codes, period=converter.PERIOD, undefined=None, weight=254
             if undefined is not None and index == undefined:
                 levels[2] = VDD / 2
             rows.append([time, valid, *levels])
-    names = ["time", "v(valid)", *(f"v(code{bit})" for bit in range(13)), *(f"v(w{bit})" for bit in range(10))]
+    names = ["time", "v(valid)", *(f"v(code{bit})" for bit in range(17)), *(f"v(w{bit})" for bit in range(14))]
     lines = [" ".join(names)]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
 def test_codes_are_read_in_order_with_their_sign(tmp_path):
-    expected = [0, 1, 2, 3, -1, -3, 6, 5, 1.5, -2.25, 7.49609375, -4.5]
+    expected = [0, 1, 2, 3, -1, -3, 6, 5, 1.5, -2.25, 7.49609375, 15.999755859375, -4.5]
     write_codes(tmp_path / "codes.txt", expected)
     codes, times = converter.codes(tmp_path, VDD)
     assert codes.tolist() == expected
@@ -38,7 +38,7 @@ def test_codes_are_read_in_order_with_their_sign(tmp_path):
 
 
 def test_the_weight_is_read_beside_the_codes(tmp_path):
-    write_codes(tmp_path / "codes.txt", [1, -2, 3], weight=320)
+    write_codes(tmp_path / "codes.txt", [1, -2, 3], weight=5120)
     codes, times, weights = converter.codes(tmp_path, VDD, weight=True)
     assert codes.tolist() == [1, -2, 3]
     assert weights.tolist() == [1.25, 1.25, 1.25]
