@@ -1,6 +1,6 @@
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN := integrator1 strongarm
+DRAWN := integrator1 strongarm rc_timer
 
 .PHONY: layout layout-image
 all: layout
@@ -17,3 +17,4 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 layout-image: $(DRAWN:%=build/layout/%.gds)
 	$(PYTHON_EXE) layout/render.py build/layout/integrator1.gds doc/integrator1_layout.png --width 1600
 	$(PYTHON_EXE) layout/render.py build/layout/strongarm.gds doc/strongarm_layout.png --width 2400 --label-size 1.2
+	$(PYTHON_EXE) layout/render.py build/layout/rc_timer.gds doc/rc_timer_layout.png --width 1600 --label-size 1.2
