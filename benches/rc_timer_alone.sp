@@ -13,10 +13,10 @@ rrefn refn vrefn 10
 vdischarge dischargesource 0 pwl(0 {vdd} {release - 100p} {vdd} {release + 100p} 0)
 vforce dischargesource forced 0
 rdischarge forced discharge 1k
-vdither dithersource 0 {vdd}
-rdither dithersource dither_n 1k
+vdither dithersource 0 0
+rdither dithersource dither 1k
 
-xdut vdd 0 vrefp vrefn discharge dither_n ramp rc_timer
+xdut vdd 0 vrefp vrefn discharge dither ramp rc_timer
 
 * two strongarm inputs on the ramp, as in the timer, and the ac probe
 cload ramp 0 20f

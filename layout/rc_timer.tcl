@@ -2,12 +2,9 @@ set unit_length 15.82
 
 # switches: name, device, finger width, length, fingers, drain, gate, source
 set nmos_groups {
-    {vss {M} {
-        M {M1 nfet_01v8 2 0.5 1 ramp discharge vrefn}}}
-}
-set pmos_groups {
-    {vdd {P} {
-        P {M2 pfet_01v8 5 0.35 2 dtop dither_n vrefp}}}
+    {vss {M D} {
+        M {M1 nfet_01v8 2 0.5 1 ramp discharge vrefn}
+        D {M2 nfet_01v8 5 0.5 1 dbottom dither ramp}}}
 }
 
 # The replica string and the dither string share two rows of integrator1's resistor unit,
@@ -42,34 +39,30 @@ if {[catch {
     set stubs {}
     set count 0
 
-    draw_rows 0 $nmos_groups $pmos_groups {ramp vrefp dtop}
-    set switch_end [expr {max($row_end(n), $row_end(p))}]
+    draw_rows 0 $nmos_groups {} {ramp vrefp dbottom}
+    set switch_end $row_end(n)
 
-    # string from vrefp and dither string from the switch, both ending on the ramp
+    # string and dither string both from vrefp, one to the ramp and one to the switch
     resistor_rows 0 $row_counts {0.5 0.25}
     set last [expr {[llength $row_counts] - 1}]
-    set ramp_column [expr {$ring_left - 900}]
-    set ramp_ends {}
+    set vrefp_column [expr {$ring_left - 900}]
+    set starts {}
     foreach kind {0 1} {
-        lassign $chain_end($last,$kind) - - ex ey
-        hwire metal1 $ex $ramp_column $ey
-        via 1 $ramp_column $ey
-        lappend ramp_ends $ey
-    }
-    vwire metal2 $ramp_column [tcl::mathfunc::min {*}$ramp_ends] [tcl::mathfunc::max {*}$ramp_ends]
-    lassign [riser $ramp_column $ramp_column $ramp_column [tcl::mathfunc::max {*}$ramp_ends] 1] - low
-    lassign [riser [expr {$ramp_column - 400}] $ramp_column $ramp_column [dict get $track_y ramp] -1] x high
-    vwire metal4 $x $low $high 300
-    if {$x != $ramp_column} { hwire metal4 $x $ramp_column $low 300 }
-    dict lappend extent ramp $x
-    foreach kind {0 1} net {vrefp dtop} column [list [expr {$ring_left - 1500}] [expr {$ring_left - 2100}]] {
         lassign $chain_end(0,$kind) sx sy
-        to_track $net $sx $sy $column
+        hwire metal1 $sx $vrefp_column $sy
+        via 1 $vrefp_column $sy
+        lappend starts $sy
+    }
+    vwire metal2 $vrefp_column [tcl::mathfunc::min {*}$starts] [tcl::mathfunc::max {*}$starts]
+    to_track vrefp $vrefp_column [tcl::mathfunc::max {*}$starts] $vrefp_column
+    foreach kind {0 1} net {ramp dbottom} column [list [expr {$ring_left - 1500}] [expr {$ring_left - 2100}]] {
+        lassign $chain_end($last,$kind) - - ex ey
+        to_track $net $ex $ey $column
     }
 
     draw_capacitors [expr {$ring_right + 1200}] $capacitors
     draw_channel 0 [expr {$ring_left - 200}] -500 [expr {max($switch_end, $ring_right)}]
-    draw_pins 0 {vrefp vrefn discharge dither_n ramp}
+    draw_pins 0 {vrefp vrefn discharge dither ramp}
 
     save rc_timer
     gds write rc_timer
