@@ -1,5 +1,5 @@
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
-DRAWN := integrator1 strongarm
+DRAWN := integrator1 strongarm rc_timer
 
 # the renderer needs a Python with KLayout's module; the design machines keep one in /opt/eda
 KLAYOUT_PYTHON := $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python python3,\
@@ -21,3 +21,4 @@ layout-image: $(DRAWN:%=build/layout/%.gds)
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-image: no Python with the klayout module; set PYTHON_EXE to one" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/integrator1.gds doc/integrator1_layout.png --width 1600
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/strongarm.gds doc/strongarm_layout.png --width 2400 --label-size 1.2
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/rc_timer.gds doc/rc_timer_layout.png --width 1600 --label-size 1.2
