@@ -23,12 +23,12 @@ NAMES = (
     "t9", "t11", "t12", "t13", "t15",
     "q1_trip_low", "q1_trip_mid", "q1_trip_high", "q2_trip_low", "q2_trip_mid", "q2_trip_high",
     "quantizer_delay", "dac_delay", "dac_edge", "dac_ron_high", "dac_ron_low",
-    "timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay",
+    "timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay", "timer_dither_gain", "timer_noise",
     "noise_density",
 )
 
 DAC_NAMES = ("dac_delay", "dac_edge", "dac_ron_high", "dac_ron_low")
-TIMER_NAMES = ("timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay")
+TIMER_NAMES = ("timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay", "timer_dither_gain", "timer_noise")
 
 # a failed operating point would leave the loops and the latches in a false state; the timer
 # deck prints a figure named error_pct
@@ -453,16 +453,26 @@ def dac_figures(where, folder):
     return figures
 
 
-TIMER_FIGURES = ("cross_low", "cross_high", "rail", "tap_low", "tap_high", "delay_low_ns", "delay_high_ns")
+TIMER_FIGURES = ("cross_low", "cross_high", "rail", "tap_low", "tap_high", "delay_low_ns", "delay_high_ns",
+                 "dither_gain")
+# Input-referred noise of each timer latch, an estimate for a StrongARM with a 6 um input pair
+# and not a simulation: ngspice gives no noise of a clocked latch.
+TIMER_NOISE = 0.7e-3
+TIMER_LEVEL = ".include ../spice/timer.spice"
+TIMER_IMAGE = "$ROOT/build/rtl/adc_logic_cosim.vvp"
 
 
 def timer_deck(where):
-    """The rc_timer bench deck with this corner's header and netlist."""
-    lines = (ROOT / "benches" / "rc_timer.sp").read_text().split("\n")
-    if lines.count(".endc") != 1:
-        raise converter.RunFailed("the rc_timer deck does not hold one control section")
+    """The rc_timer bench deck with this corner's header and netlist, the level and the logic's
+    image found from the run folder."""
+    text = (ROOT / "benches" / "rc_timer.sp").read_text()
+    lines = text.split("\n")
+    if lines.count(".endc") != 1 or lines.count(TIMER_LEVEL) != 1 or text.count(TIMER_IMAGE) != 1:
+        raise converter.RunFailed("the rc_timer deck does not hold one control section, one timer level and one logic image")
+    lines[lines.index(TIMER_LEVEL)] = f'.include "{ROOT / "spice" / "timer.spice"}"'
     lines.insert(lines.index(".endc"), "rusage all")
-    return "\n".join([lines[0], f'.include "{where["header"]}"', f'.include "{where["netlist"]}"', *lines[1:]])
+    text = "\n".join([lines[0], f'.include "{where["header"]}"', f'.include "{where["netlist"]}"', *lines[1:]])
+    return text.replace(TIMER_IMAGE, "./logic.vvp")
 
 
 def timer_figures(folder):
@@ -475,6 +485,8 @@ def timer_figures(folder):
         "timer_trip_low": 0.0,
         "timer_trip_high": 0.0,
         "timer_delay": max(values["delay_low_ns"], values["delay_high_ns"]) * 1e-9,
+        "timer_dither_gain": values["dither_gain"],
+        "timer_noise": TIMER_NOISE,
     }
 
 
@@ -556,7 +568,7 @@ def parameters(where, timing=None, dynamic=None):
         run("quantizer", quantizer_deck(where, trips))
         values.update(quantizer_figures(where, folder / "quantizer"))
     if not all(name in dynamic for name in TIMER_NAMES):
-        run("timer", timer_deck(where))
+        timing["timer"] = converter.simulate(folder / "timer", timer_deck(where), minutes=40, problems=PROBLEMS)
         values.update(timer_figures(folder / "timer"))
     run("noise", noise_deck(where))
     total = printed(folder / "noise" / "ngspice.log", ["inoise_total"])["inoise_total"]

@@ -32,15 +32,15 @@ vtimer_high timer_high 0 0
 ain [clk rst_n q1_0 q1_1 q1_2 q2_0 q2_1 q2_2 plain timer_low timer_high]
 + [dclk drst_n dq1_0 dq1_1 dq1_2 dq2_0 dq2_1 dq2_2 dplain dtimer_low dtimer_high] to_logic
 adut [dclk drst_n dq1_0 dq1_1 dq1_2 dq2_0 dq2_1 dq2_2 dplain dtimer_low dtimer_high]
-+ [dsample_clk dpwm1 dpwm1_n dpwm2 dtimer_discharge dtimer_clock
-+  dcode_0 dcode_1 dcode_2 dcode_3 dcode_4 dcode_5 dcode_6 dcode_7 dcode_8 dcode_9 dcode_10 dcode_11 dcode_12 dvalid
-+  dweight_0 dweight_1 dweight_2 dweight_3 dweight_4 dweight_5 dweight_6 dweight_7 dweight_8 dweight_9] logic_core
-aout [dsample_clk dpwm1 dpwm1_n dpwm2 dtimer_discharge dtimer_clock
-+  dcode_0 dcode_1 dcode_2 dcode_3 dcode_4 dcode_5 dcode_6 dcode_7 dcode_8 dcode_9 dcode_10 dcode_11 dcode_12 dvalid
-+  dweight_0 dweight_1 dweight_2 dweight_3 dweight_4 dweight_5 dweight_6 dweight_7 dweight_8 dweight_9]
-+ [sample_clk pwm1 pwm1_n pwm2 timer_discharge timer_clock
-+  code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 code_valid
-+  weight_0 weight_1 weight_2 weight_3 weight_4 weight_5 weight_6 weight_7 weight_8 weight_9] to_analog
++ [dsample_clk dpwm1 dpwm1_n dpwm2 dtimer_discharge dtimer_clock dtimer_dither dtimer_chop
++  dcode_0 dcode_1 dcode_2 dcode_3 dcode_4 dcode_5 dcode_6 dcode_7 dcode_8 dcode_9 dcode_10 dcode_11 dcode_12 dcode_13 dcode_14 dcode_15 dcode_16 dvalid
++  dweight_0 dweight_1 dweight_2 dweight_3 dweight_4 dweight_5 dweight_6 dweight_7 dweight_8 dweight_9 dweight_10 dweight_11 dweight_12 dweight_13] logic_core
+aout [dsample_clk dpwm1 dpwm1_n dpwm2 dtimer_discharge dtimer_clock dtimer_dither dtimer_chop
++  dcode_0 dcode_1 dcode_2 dcode_3 dcode_4 dcode_5 dcode_6 dcode_7 dcode_8 dcode_9 dcode_10 dcode_11 dcode_12 dcode_13 dcode_14 dcode_15 dcode_16 dvalid
++  dweight_0 dweight_1 dweight_2 dweight_3 dweight_4 dweight_5 dweight_6 dweight_7 dweight_8 dweight_9 dweight_10 dweight_11 dweight_12 dweight_13]
++ [sample_clk pwm1 pwm1_n pwm2 timer_discharge timer_clock timer_dither timer_chop
++  code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 code_13 code_14 code_15 code_16 code_valid
++  weight_0 weight_1 weight_2 weight_3 weight_4 weight_5 weight_6 weight_7 weight_8 weight_9 weight_10 weight_11 weight_12 weight_13] to_analog
 
 * dac_driver inputs, estimated
 cpwm1 pwm1 0 20f
@@ -105,12 +105,8 @@ let pwm1_n_k3_rise = (pwm1_n_rise0 - sample0) / eighth
 print pwm1_n_k3_fall pwm1_n_k3_rise
 
 * combiner at 3T/8 of periods 1 to 5 in code units, expected 1 3 3 2 -2
-let code = (1 * v(code_0) + 2 * v(code_1) + 4 * v(code_2) + 8 * v(code_3) + 16 * v(code_4) +
-+ 32 * v(code_5) + 64 * v(code_6) + 128 * v(code_7) + 256 * v(code_8) + 512 * v(code_9) +
-+ 1024 * v(code_10) + 2048 * v(code_11) - 4096 * v(code_12)) / 1.8 / 256
-let weight = (1 * v(weight_0) + 2 * v(weight_1) + 4 * v(weight_2) + 8 * v(weight_3) +
-+ 16 * v(weight_4) + 32 * v(weight_5) + 64 * v(weight_6) + 128 * v(weight_7) +
-+ 256 * v(weight_8) + 512 * v(weight_9)) / 1.8 / 256
+let code = (1 * v(code_0) + 2 * v(code_1) + 4 * v(code_2) + 8 * v(code_3) + 16 * v(code_4) + 32 * v(code_5) + 64 * v(code_6) + 128 * v(code_7) + 256 * v(code_8) + 512 * v(code_9) + 1024 * v(code_10) + 2048 * v(code_11) + 4096 * v(code_12) + 8192 * v(code_13) + 16384 * v(code_14) + 32768 * v(code_15) - 65536 * v(code_16)) / 1.8 / 4096
+let weight = (1 * v(weight_0) + 2 * v(weight_1) + 4 * v(weight_2) + 8 * v(weight_3) + 16 * v(weight_4) + 32 * v(weight_5) + 64 * v(weight_6) + 128 * v(weight_7) + 256 * v(weight_8) + 512 * v(weight_9) + 1024 * v(weight_10) + 2048 * v(weight_11) + 4096 * v(weight_12) + 8192 * v(weight_13)) / 1.8 / 4096
 meas tran code1 find code at=427.5n
 meas tran code2 find code at=590.3n
 meas tran code3 find code at=753.1n
@@ -119,9 +115,9 @@ meas tran code5 find code at=1078.6n
 meas tran valid1 find v(code_valid) at=427.5n
 meas tran valid5 find v(code_valid) at=1078.6n
 
-* w at its reset value 254/256, and the timer idle
+* w at its reset value 3977/4096, and the timer's switch closed until its first run
 meas tran weight_reset find weight at=1078.6n
-meas tran discharge_max max v(timer_discharge) from=150n to=1.2u
+meas tran discharge_min min v(timer_discharge) from=150n to=1.2u
 meas tran timer_clock_max max v(timer_clock) from=150n to=1.2u
 
 .endc

@@ -152,7 +152,7 @@ def trips(path, vdd, taps):
 # quantizer decides T/8 ahead of the first pulse edge, and the drivers' 106 to 146 Ohm sit in
 # series with 98 kOhm.
 DYNAMIC = {"quantizer_delay": 11.4e-9, "timer_tau": 3.983e-6, "timer_trip_low": 0.0, "timer_trip_high": 0.0,
-           "timer_delay": 10.3e-9, "dac_delay": 0.338e-9, "dac_edge": 0.087e-9, "dac_ron_high": 145.8,
+           "timer_delay": 10.3e-9, "timer_dither_gain": 3.1, "timer_noise": 0.7e-3, "dac_delay": 0.338e-9, "dac_edge": 0.087e-9, "dac_ron_high": 145.8,
            "dac_ron_low": 105.5}
 
 

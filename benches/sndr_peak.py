@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import blocks, converter  # noqa: E402
 from measure.combine import combine  # noqa: E402
 from measure.sndr import sndr_db  # noqa: E402
+from measure.weight import reference_weight  # noqa: E402
 from model import run as model  # noqa: E402
 
 # tones near 16, 48 and 63 kHz on fixed bins; the third harmonic of the last falls in the band's top bins
@@ -25,27 +26,51 @@ AGREEMENT_DB = 0.5
 # four times the record, on the same tones to within 6 Hz. At 65536 codes three seeds spread over
 # up to 0.64 dB at ss_hot near 0 dBFS, at 131072 codes over up to 0.47 dB.
 LONG = 4
-# the first timer measurement loads w about 290 samples after reset
-SETTLE = 400
+# the timer's first average of 32 runs loads w about 2060 samples after reset
+SETTLE = 2200
+# the record for the reference weight: -6 dBFS at the middle tone, long, since w_ref from 65536
+# codes spread over 0.6 % between seeds and from 262144 over 0.16 %
+REFERENCE_DBFS = -6.0
+REFERENCE_CYCLES = 511
+STEP = 1 / model.FRACTION
+
+
+def checked_weights(codes, folder):
+    """The weight of each code after SETTLE, which may move by one step of the word at a time, and
+    the codes must equal k1[n-1] - w[n] (k2[n] - k2[n-1]) with it."""
+    weights = codes["weight"][SETTLE:]
+    if np.any(np.abs(np.diff(weights)) > STEP * 1.0001):
+        raise converter.RunFailed(f"the weight steps by more than 1/{model.FRACTION} within a record in {folder}")
+    k1, k2 = codes["k1"][SETTLE - 1:], codes["k2"][SETTLE - 1:]
+    if np.any(k1[:-1] - weights * np.diff(k2) != codes["y"][SETTLE:]):
+        raise converter.RunFailed(f"the logic's codes differ from k1[n-1] - w (k2[n] - k2[n-1]) in {folder}")
+    return weights
 
 
 def record(folder, parameters, dbfs, cycles, seed, length=1):
     """SNDR of one coherent record with the logic's weighted combiner and with the plain one, and
-    the weight that the combiner used throughout it.
+    the weight at the record's end.
 
     The plain figure combines the same run's codes k1 and k2 with w = 1, which is what the logic's
-    plain input selects; the weighted codes must equal the same combination with the logic's w.
+    plain input selects.
     """
     count = COUNT * length
     codes = model.run(folder, parameters, SETTLE + count, amplitude=model.amplitude_volts(dbfs),
                       cycles=cycles * length + (length > 1), count=count, seed=seed)
-    weights = codes["weight"][SETTLE:]
-    if np.ptp(weights):
-        raise converter.RunFailed(f"the weight moves from {weights.min():.4f} to {weights.max():.4f} within a record in {folder}")
+    weights = checked_weights(codes, folder)
     k1, k2 = codes["k1"][SETTLE - 1:], codes["k2"][SETTLE - 1:]
-    if np.any(combine(k1, k2, weights[0]) != codes["y"][SETTLE:]):
-        raise converter.RunFailed(f"the logic's codes differ from k1[n-1] - w (k2[n] - k2[n-1]) in {folder}")
-    return {"weighted": sndr_db(codes["y"][SETTLE:]), "plain": sndr_db(combine(k1, k2))}, float(weights[0])
+    return {"weighted": sndr_db(codes["y"][SETTLE:]), "plain": sndr_db(combine(k1, k2))}, float(weights[-1])
+
+
+def weight_reference(folder, parameters):
+    """The logic's weight at the end of one record and w_ref from the same record."""
+    count = COUNT * LONG
+    codes = model.run(folder, parameters, SETTLE + count, amplitude=model.amplitude_volts(REFERENCE_DBFS),
+                      cycles=REFERENCE_CYCLES * LONG + 1, count=count, seed=SEEDS[0])
+    weights = checked_weights(codes, folder)
+    tone = (REFERENCE_CYCLES * LONG + 1) / (count * converter.PERIOD)
+    reference = reference_weight(codes["k1"][SETTLE:], codes["k2"][SETTLE:], codes["u1"][SETTLE:], tone_hz=tone)
+    return float(weights[-1]), reference, float(weights.min()), float(weights.max())
 
 
 def peaks(folder, parameters, cycles):
@@ -68,11 +93,9 @@ def peaks(folder, parameters, cycles):
             raise converter.RunFailed(f"{label}, {cycles} cycles at {best:+.1f} dBFS: the seeds spread over {spread:.2f} dB, "
                                       f"above {AGREEMENT_DB} dB")
         result[label] = (float(np.mean(seeds)), best, spread, {dbfs: grid[dbfs][label] for dbfs in grid})
-    weights = {weight for _, weight in records.values()}
-    if len(weights) != 1:
-        raise converter.RunFailed(f"the records of {cycles} cycles hold different weights {sorted(weights)}")
+    weights = [weight for _, weight in records.values()]
     codes = sum(COUNT * length + SETTLE for _, _, length in records)
-    return result, weights.pop(), codes
+    return result, weights, codes
 
 
 def main():
@@ -88,11 +111,15 @@ def main():
     codes = 0
     began = time.perf_counter()
     results = {}
+    final_weights = []
     for cycles in CYCLES:
-        found, weight, count = peaks(folder, parameters, cycles)
+        found, weights, count = peaks(folder, parameters, cycles)
         for label, figures in found.items():
             results[label, cycles] = figures
+        final_weights += weights
         codes += count
+    weight, weight_ref, lowest, highest = weight_reference(where["folder"] / "reference", parameters)
+    codes += COUNT * LONG + SETTLE
     wall = time.perf_counter() - began
 
     sweep = where["folder"] / "sweep.txt"
@@ -112,6 +139,10 @@ def main():
     crossing = parameters["timer_tau"] * np.log((parameters["vrefp"] - parameters["t9"]) / (parameters["vrefp"] - parameters["t15"]))
     print(f"timer_periods = {crossing / (converter.CLOCK):.3f}")
     print(f"weight = {weight:.5f}")
+    print(f"weight_ref = {weight_ref:.5f}")
+    print(f"weight_error_pct = {100 * (weight / weight_ref - 1):.4f}")
+    print(f"weight_record_min = {min(final_weights + [lowest]):.5f}")
+    print(f"weight_record_max = {max(final_weights + [highest]):.5f}")
     print(f"weight_rc = {1 / a1:.5f}")
     print(f"sndr_peak_plain_db = {min(results['plain', cycles][0] for cycles in CYCLES):.3f}")
     print(f"sndr_peak_db = {min(results['weighted', cycles][0] for cycles in CYCLES):.3f}")

@@ -316,3 +316,10 @@ pi in a parameter expression
 Two runs of one bench on one folder
    Two ``signoff sim`` runs of the same bench at different corners collide on
    build/signoff/adc.sim.BENCH; ``--out`` gives each its own folder.
+
+d_cosim stalls on an output port wider than 32 bits
+   With the weight word at 14 bits and the code at 17, the logic's d_cosim wrapper had one
+   40-bit output port, and every deck that held it (the converter, the timer bench, the
+   logic's own cosim deck) stopped advancing at time zero under Icarus with no message. The
+   wrapper now leaves through two ports of 32 and 8 bits, which d_cosim joins in order into
+   the same 40 nodes, and the cosim deck runs in 3 s again.

@@ -7,11 +7,14 @@ module adc_model (
     input  logic       pwm2,
     input  logic       timer_discharge,
     input  logic       timer_clock,
+    input  logic       timer_dither,
+    input  logic       timer_chop,
     output logic       clk,
     output logic [2:0] q1,
     output logic [2:0] q2,
     output logic       timer_low,
-    output logic       timer_high
+    output logic       timer_high,
+    output real        readout1
 );
 
     localparam real SAMPLE_RATE = 6.144e6;
@@ -29,7 +32,8 @@ module adc_model (
         "out_low", "out_high", "t9", "t11", "t12", "t13", "t15",
         "q1_trip_low", "q1_trip_mid", "q1_trip_high", "q2_trip_low", "q2_trip_mid", "q2_trip_high",
         "quantizer_delay", "dac_delay", "dac_edge", "dac_ron_high", "dac_ron_low",
-        "timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay", "noise_density"
+        "timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay", "timer_dither_gain", "timer_noise",
+        "noise_density"
     };
     real value [string];
 
@@ -37,7 +41,7 @@ module adc_model (
     real vcm, vrefp, vrefn, out_low, out_high, dac_delay, dac_edge, noise_sigma;
     real ron_high, ron_low, timer_tau;
     real q1_low, q1_middle, q1_high, q2_low, q2_middle, q2_high;
-    real timer_low_trip, timer_high_trip;
+    real timer_low_tap, timer_high_tap, timer_low_trip, timer_high_trip, dither_gain, latch_noise;
     real quantizer_wait, timer_wait;
 
     function automatic bit is_digit(byte character);
@@ -471,8 +475,14 @@ module adc_model (
         q2_low = value["t11"] + value["q2_trip_low"];
         q2_middle = value["t12"] + value["q2_trip_mid"];
         q2_high = value["t13"] + value["q2_trip_high"];
-        timer_low_trip = value["t9"] + value["timer_trip_low"];
-        timer_high_trip = value["t15"] + value["timer_trip_high"];
+        timer_low_tap = value["t9"];
+        timer_high_tap = value["t15"];
+        timer_low_trip = value["timer_trip_low"];
+        timer_high_trip = value["timer_trip_high"];
+        dither_gain = value["timer_dither_gain"];
+        latch_noise = value["timer_noise"];
+        if (timer_tau <= 0.0 || dither_gain < 0.0 || latch_noise < 0.0)
+            $fatal(1, "timer_tau must be positive, timer_dither_gain and timer_noise not negative");
         quantizer_wait = value["quantizer_delay"] / NANOSECOND;
         timer_wait = value["timer_delay"] / NANOSECOND;
         discretise();
@@ -502,36 +512,47 @@ module adc_model (
         return {voltage < high, voltage < middle, voltage < low};
     endfunction
 
+    // stage-1 output in code units, unquantised, for the reference weight
     always @(posedge sample_clk) begin
+        readout1 <= 1.5 + (q1_middle - state[0]) / ((q1_high - q1_low) / 2.0);
         q1 <= #(quantizer_wait) thermometer(state[0], q1_low, q1_middle, q1_high);
         q2 <= #(quantizer_wait) thermometer(state[2], q2_low, q2_middle, q2_high);
     end
 
     // rc_timer replica, charging from vrefn toward vrefp once the switch opens
+    // The dither string adds dither_gain times the string's conductance while it is switched
+    // in, so the ramp runs ahead by that much time.
     real opened = -1.0;
-    real low_crossing, high_crossing;
-
-    function automatic real crossing(real threshold);
-        real span = vrefp - vrefn;
-        if (threshold <= vrefn) return opened;
-        if (threshold >= vrefp) return 1e30;
-        return opened + timer_tau * $ln(span / (vrefp - threshold));
-    endfunction
+    real dither_started = 0.0;
+    real lead = 0.0;
 
     function automatic real replica(real time_point);
+        real elapsed;
         if (timer_discharge) return vrefn;
-        return vrefp - (vrefp - vrefn) * $exp(-(time_point - opened) / timer_tau);
+        elapsed = time_point - opened + lead;
+        if (timer_dither) elapsed += dither_gain * (time_point - dither_started);
+        return vrefp - (vrefp - vrefn) * $exp(-elapsed / timer_tau);
     endfunction
 
     always @(negedge timer_discharge) begin
         opened = now();
-        low_crossing = crossing(timer_low_trip);
-        high_crossing = crossing(timer_high_trip);
+        lead = 0.0;
     end
 
+    always @(posedge timer_dither) dither_started = now();
+    always @(negedge timer_dither) lead += dither_gain * (now() - dither_started);
+
+    // Each latch decides on its own input-referred trip and a seeded noise sample; chopped,
+    // it sees tap less ramp and the logic reads the inverted decision.
+    // timer_noise is an estimate, since ngspice gives no noise of a clocked latch.
+    function automatic bit decide(real tap, real trip);
+        real difference = timer_chop ? tap - replica(now()) : replica(now()) - tap;
+        return difference > trip + latch_noise * gaussian();
+    endfunction
+
     always @(posedge timer_clock) begin
-        timer_low <= #(timer_wait) replica(now()) > timer_low_trip;
-        timer_high <= #(timer_wait) replica(now()) > timer_high_trip;
+        timer_low <= #(timer_wait) decide(timer_low_tap, timer_low_trip);
+        timer_high <= #(timer_wait) decide(timer_high_tap, timer_high_trip);
     end
 
 endmodule

@@ -13,7 +13,8 @@ from model import run  # noqa: E402
 BINARY = ROOT / "build/model/logic_bench"
 NOMINAL = ROOT / "tests/cases/model_tt.params"
 FOLDER = ROOT / "build/model/logic_bench_runs"
-CODES = 1500
+# two averages of the timer, the first at about 2050 samples
+CODES = 4300
 # -1 dBFS, so that every code of both quantizers occurs
 AMPLITUDE = run.amplitude_volts(-1.0)
 # both combiners at the nominal parameters, and a replica 25 % slow so that the timer counts another value

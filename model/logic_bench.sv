@@ -30,17 +30,19 @@ module logic_bench;
         return int'(q[0]) + int'(q[1]) + int'(q[2]);
     endfunction
 
-    // reference weight word, w = N / (A1 N0) with the scale held to 16 fractional bits
+    // reference weight word, w = S / (A1 N0 RUNS) for a sum S of RUNS counts, the scale held to
+    // 24 fractional bits
+    localparam int RUNS = 32;
     int scale, weight_reset;
 
     initial begin
-        scale = $rtoi(65536.0 / (model.logic_core.A1 * model.logic_core.N0) + 0.5);
-        weight_reset = $rtoi(256.0 / model.logic_core.A1 + 0.5);
+        scale = $rtoi(16777216.0 / (model.logic_core.A1 * model.logic_core.N0 * RUNS) + 0.5);
+        weight_reset = $rtoi(4096.0 / model.logic_core.A1 + 0.5);
     end
 
-    function automatic int weight_word(int count);
-        int word = (count * scale + 128) >>> 8;
-        return word > 1023 ? 1023 : word;
+    function automatic int weight_word(int sum);
+        longint word = (longint'(sum) * scale + 2048) >>> 12;
+        return word > 16383 ? 16383 : int'(word);
     endfunction
 
     // sample periods and the codes given to the logic
@@ -114,73 +116,88 @@ module logic_bench;
     always @(negedge model.code_valid)
         check(near($realtime - valid_rise, CLOCK), $sformatf("code_valid high for %.3f ns", $realtime - valid_rise));
 
-    // combiner against y[n] = 256 k1[n-1] - w (k2[n] - k2[n-1]), w as it stood on the loading edge
-    logic [9:0] weight_at_edge;
-    bit         measured = 0;
+    // combiner against y[n] = 4096 k1[n-1] - w (k2[n] - k2[n-1]), w as it stood on the loading edge
+    logic [13:0] weight_at_edge;
 
     always @(posedge model.clk) weight_at_edge = model.weight;
 
     always @(negedge model.clk) begin
         if (model.code_valid && period >= 1 && k2.size() > period) begin
-            automatic int w = model.plain ? 256 : int'(weight_at_edge);
-            automatic int expected = 256 * k1[period - 1] - w * (k2[period] - k2[period - 1]);
+            automatic int w = model.plain ? 4096 : int'(weight_at_edge);
+            automatic int expected = 4096 * k1[period - 1] - w * (k2[period] - k2[period - 1]);
             check(int'(model.code) == expected, $sformatf("y %0d, expected %0d (k1 %0d, k2 %0d to %0d, w %0d)",
                 model.code, expected, k1[period - 1], k2[period - 1], k2[period], w));
-            if (!measured) check(int'(model.weight) == weight_reset, $sformatf("weight %0d before the first measurement, expected %0d", model.weight, weight_reset));
         end
     end
 
-    // timer: the count expected from the replica's own crossing times
-    // A latch decides on a rising edge of timer_clock once the replica is past its trip, its
-    // output follows timer_delay later, and the logic sees it on the next rising clock edge.
-    localparam real UNSET = -1.0;
-    bit  measuring = 0;
-    real low_decided, high_decided, low_seen, high_seen;
-    real weight_due = UNSET;
-    int  expected_weight;
-    int  measurements = 0;
+    // timer: each run's count from the latch outputs as the logic samples them, chopped runs
+    // read inverted, and the sum of RUNS counts into w, loaded whole by the first average and
+    // moved one step of 1/4096 toward each later one. A run without timer_high spoils its average.
+    localparam int UNSET = -1;
+    bit running = 0;
+    bit spoiled = 0;
+    bit loaded_once = 0;
+    bit weight_check_due = 0;
+    int edge_index = 0;
+    int low_edge, high_edge, sum = 0, runs = 0, measurements = 0;
+    int expected_weight;
+
+    initial expected_weight = -1;
+
+    // the switch closes in reset, so the first run ends at the second rise of timer_discharge
+    bit started = 0;
 
     always @(negedge model.timer_discharge) begin
-        measuring = 1;
-        low_decided = UNSET;
-        high_decided = UNSET;
-        low_seen = UNSET;
-        high_seen = UNSET;
-    end
-
-    always @(posedge model.timer_clock) begin
-        if (measuring) begin
-            if (low_decided == UNSET && $realtime * 1e-9 > model.analog.low_crossing) low_decided = $realtime;
-            if (high_decided == UNSET && $realtime * 1e-9 > model.analog.high_crossing) high_decided = $realtime;
-        end
+        started = 1;
+        running = 1;
+        low_edge = UNSET;
+        high_edge = UNSET;
     end
 
     always @(posedge model.clk) begin
-        if (measuring) begin
-            automatic real delay = model.analog.value["timer_delay"] * 1e9;
-            if (low_decided != UNSET && low_seen == UNSET && $realtime > low_decided + delay) low_seen = $realtime;
-            if (high_decided != UNSET && high_seen == UNSET && $realtime > high_decided + delay) high_seen = $realtime;
-            if (high_seen != UNSET) begin
-                automatic int count = low_seen == UNSET ? 0 : $rtoi((high_seen - low_seen) / CLOCK + 0.5);
-                expected_weight = count >= 1 && count <= 255 ? weight_word(count) : int'(model.weight);
-                weight_due = $realtime + CLOCK;
-                measuring = 0;
-                measurements++;
+        edge_index++;
+        if (running && !model.timer_discharge) begin
+            automatic bit low = model.timer_low ^ model.timer_chop;
+            automatic bit high = model.timer_high ^ model.timer_chop;
+            if (high && (low_edge != UNSET || low)) begin
+                if (low_edge != UNSET && edge_index > low_edge) begin
+                    high_edge = edge_index;
+                    sum += high_edge - low_edge;
+                end
+                running = 0;
+            end else if (low && low_edge == UNSET) begin
+                low_edge = edge_index;
             end
         end
     end
 
-    // the weight must be loaded within a clock period of the trip
-    always @(negedge model.clk) begin
-        if (weight_due != UNSET && $realtime > weight_due) begin
-            check(int'(model.weight) == expected_weight, $sformatf("weight %0d after a measurement, expected %0d", model.weight, expected_weight));
-            weight_due = UNSET;
-            measured = 1;
+    always @(posedge model.timer_discharge) if (started) begin
+        running = 0;
+        if (high_edge == UNSET) spoiled = 1;
+        runs++;
+        if (runs % RUNS == 0) begin
+            if (!spoiled) begin
+                automatic int target = weight_word(sum);
+                if (!loaded_once) expected_weight = target;
+                else if (target > expected_weight) expected_weight++;
+                else if (target < expected_weight) expected_weight--;
+                loaded_once = 1;
+            end
+            measurements++;
+            weight_check_due = 1;
+            sum = 0;
+            spoiled = 0;
         end
     end
 
+    always @(negedge model.clk) begin
+        automatic int due = loaded_once ? expected_weight : weight_reset;
+        if (weight_check_due || !loaded_once) check(int'(model.weight) == due, $sformatf("weight %0d after %0d runs, expected %0d", model.weight, runs, due));
+        weight_check_due = 0;
+    end
+
     final begin
-        check(measurements > 0, "no timer measurement ended in the run");
+        check(measurements > 1, "fewer than two timer averages ended in the run");
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         $display("measurements = %0d", measurements);

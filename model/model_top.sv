@@ -11,10 +11,11 @@ module model_top;
     logic [2:0]         q1, q2;
     logic               timer_low, timer_high;
     logic               sample_clk, pwm1, pwm1_n, pwm2;
-    logic               timer_discharge, timer_clock;
-    logic signed [12:0] code;
+    logic               timer_discharge, timer_clock, timer_dither, timer_chop;
+    logic signed [16:0] code;
     logic               code_valid;
-    logic [9:0]         weight;
+    logic [13:0]        weight;
+    real                readout1;
 
     adc_model analog (.*);
     adc_logic logic_core (.*);
@@ -34,7 +35,7 @@ module model_top;
     endfunction
 
     // weight as the combiner saw it on the loading edge
-    logic [9:0] weight_at_edge;
+    logic [13:0] weight_at_edge;
 
     always @(posedge clk) weight_at_edge = weight;
 
@@ -49,14 +50,14 @@ module model_top;
         if (!$value$plusargs("codes=%d", wanted) || wanted < 1) $fatal(1, "plusarg +codes= is missing or below 1");
         file = $fopen(path, "w");
         if (file == 0) $fatal(1, "cannot write %s", path);
-        $fwrite(file, "# y weight k1 k2: y and the weight word in 1/256, k1 and k2 decided at the sample that y closes\n");
+        $fwrite(file, "# y weight k1 k2 u1: y and the weight word in 1/4096, k1 and k2 decided at the sample that y closes, u1 the unquantised stage-1 output of the same sample\n");
         #((RESET_CLOCKS + 4 * (wanted + STARTUP_SAMPLES)) * CLOCK_PERIOD);
         $fatal(1, "%0d valid codes of %0d after %0d samples", written, wanted, wanted + STARTUP_SAMPLES);
     end
 
     always @(negedge clk) begin
         if (code_valid) begin
-            $fwrite(file, "%0d %0d %0d %0d\n", code, weight_at_edge, ones(q1), ones(q2));
+            $fwrite(file, "%0d %0d %0d %0d %.9f\n", code, weight_at_edge, ones(q1), ones(q2), readout1);
             written++;
             if (written == wanted) begin
                 $fclose(file);

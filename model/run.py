@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BINARY = ROOT / "build/model/model"
 OUTPUT = "codes.txt"
 PARAMETERS = "model.params"
-FRACTION = 256
+FRACTION = 4096
 
 
 class ModelFailed(RuntimeError):
@@ -51,7 +51,7 @@ def source_arguments(dc, amplitude, cycles, count):
 
 
 def read_codes(path, wanted):
-    """y and weight in code units, k1 and k2, one row per valid code."""
+    """y and weight in code units, k1, k2 and the unquantised stage-1 output u1, one row per valid code."""
     path = Path(path)
     if not path.is_file():
         raise ModelFailed(f"{path} was not written")
@@ -59,12 +59,13 @@ def read_codes(path, wanted):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if line.startswith("#") or not line.strip():
             continue
+        words = line.split()
         try:
-            values = [int(word) for word in line.split()]
+            if len(words) != 5:
+                raise ValueError
+            values = [int(word) for word in words[:4]] + [float(words[4])]
         except ValueError:
-            raise ModelFailed(f"{path}:{number}: '{line.strip()}' is not four integers") from None
-        if len(values) != 4:
-            raise ModelFailed(f"{path}:{number}: '{line.strip()}' is not four integers")
+            raise ModelFailed(f"{path}:{number}: '{line.strip()}' is not four integers and a number") from None
         rows.append(values)
     if len(rows) < wanted:
         raise ModelFailed(f"{path} holds {len(rows)} codes, {wanted} wanted")
@@ -74,6 +75,7 @@ def read_codes(path, wanted):
         "weight": table[:, 1] / FRACTION,
         "k1": table[:, 2],
         "k2": table[:, 3],
+        "u1": table[:, 4],
     }
 
 

@@ -7,10 +7,18 @@
 // d_cosim gives the first node on the instance line to the leftmost bit, so the
 // ranges ascend and the nodes are listed in index order. One vector each way keeps
 // the order the same under Icarus and Verilator.
+// Under Icarus, d_cosim hangs at time zero on a port wider than 32 bits, so dout leaves
+// as two ports, which d_cosim joins in their order into one vector of 40 nodes.
 module adc_logic_cosim (
-    input  wire [0:10] din,
-    output wire [0:39] dout
+    input  wire [0:10]  din,
+    output wire [0:31]  dout_first,
+    output wire [32:39] dout_last
 );
+
+    wire [0:39] dout;
+
+    assign dout_first = dout[0:31];
+    assign dout_last  = dout[32:39];
 
     wire [16:0] code;
     wire [13:0] weight;

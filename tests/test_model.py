@@ -102,8 +102,9 @@ def test_a_missing_binary_fails(tmp_path, nominal):
 
 
 def test_the_stand_in_reads_back(tmp_path, nominal):
-    binary = stand_in(tmp_path, "printf '# y weight k1 k2\\n-512 254 1 3\\n256 254 1 1\\n' > codes.txt")
+    binary = stand_in(tmp_path, "printf '# y weight k1 k2 u1\\n-8192 3977 1 3 1.25\\n4096 3977 1 1 0.5\\n' > codes.txt")
     codes = run.run(tmp_path / "run", nominal, 2, dc=0.0, binary=binary)
     assert codes["y"].tolist() == [-2.0, 1.0]
-    assert codes["weight"][0] == pytest.approx(254 / 256)
+    assert codes["weight"][0] == pytest.approx(3977 / 4096)
     assert codes["k2"].tolist() == [3.0, 1.0]
+    assert codes["u1"].tolist() == [1.25, 0.5]
