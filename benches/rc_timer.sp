@@ -86,11 +86,11 @@ xplate2 plates platesense sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xplate3 plates platesense sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 vplatesense platesense 0 0
 
-* two more replicas with their ramp held at mid-window, dither string in and out, for Gd/G
-vprobeon probeon 0 0.9
-vprobeoff probeoff 0 0.9
-xprobeon vdd 0 vrefp vrefn 0 0 probeon rc_timer
-xprobeoff vdd 0 vrefp vrefn 0 vdd probeoff rc_timer
+* two more replicas with their ramp held where the dither acts, dither string in and out, for Gd/G
+vprobeon probeon 0 0.45
+vprobeoff probeoff 0 0.45
+xprobeon vdd 0 vrefp vrefn 0 vdd probeon rc_timer
+xprobeoff vdd 0 vrefp vrefn 0 0 probeoff rc_timer
 
 .control
 set num_threads=1

@@ -323,3 +323,10 @@ d_cosim stalls on an output port wider than 32 bits
    logic's own cosim deck) stopped advancing at time zero under Icarus with no message. The
    wrapper now leaves through two ports of 32 and 8 bits, which d_cosim joins in order into
    the same 40 nodes, and the cosim deck runs in 3 s again.
+
+Dither string loading the replica ramp
+   With its switch at the vrefp end, the idle 33-unit dither string hung from the ramp with its
+   far end open, so its poly capacitance charged with the plates: the replica's charge time
+   read 3.56 % above R C at tt against 3 % allowed (1.95 % before the string). The switch
+   moved to the ramp end as an nfet, W 20 so that Gd/G stays near 3 1/8, and the idle string
+   now hangs from vrefp: 2.14 % at tt.

@@ -1,8 +1,7 @@
 .subckt timer vdd vss vrefp vrefn t9 t15 clk discharge dither chop low high
 
 * replica of the stage-1 time constant
-xreplica vdd vss vrefp vrefn discharge dither_n ramp rc_timer
-xinvdither dither vss vss vdd vdd dither_n sky130_fd_sc_hd__inv_2
+xreplica vdd vss vrefp vrefn discharge dither ramp rc_timer
 
 * Each latch sees ramp and tap through its own chopper, swapped on alternate runs with the
 * logic reading the inverted decision, so each latch's trip offset enters the mean of two

@@ -9,7 +9,7 @@ C {devices/iopin.sym} -600 -370 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 -340 0 0 {name=p3 lab=vrefp}
 C {devices/iopin.sym} -600 -310 0 0 {name=p4 lab=vrefn}
 C {devices/ipin.sym} -600 -280 0 0 {name=p5 lab=discharge}
-C {devices/ipin.sym} -600 -250 0 0 {name=p6 lab=dither_n}
+C {devices/ipin.sym} -600 -250 0 0 {name=p6 lab=dither}
 C {devices/iopin.sym} -600 -220 0 0 {name=p7 lab=ramp}
 C {sky130_fd_pr/res_high_po_1p41.sym} -200 300 0 0 {name=RT[102:0]
 L=15.82
@@ -51,16 +51,16 @@ L=15.82
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -200 670 0 1 {name=l10 sig_type=std_logic lab=dtop,rd[31:0]}
-C {devices/lab_pin.sym} -200 730 0 1 {name=l11 sig_type=std_logic lab=rd[31:0],ramp}
+C {devices/lab_pin.sym} -200 670 0 1 {name=l10 sig_type=std_logic lab=vrefp,rd[31:0]}
+C {devices/lab_pin.sym} -200 730 0 1 {name=l11 sig_type=std_logic lab=rd[31:0],dbottom}
 C {devices/lab_pin.sym} -220 700 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {dither string, 33 units, so Gd/G = 103/33 = 3.12 and the ramp gains 3.12 k periods for k periods switched in} -160 680 0 0 0.2 0.2 {}
 T {k cycles 0 to 7 over the runs, so the t9 crossing steps through eight phases 0.12 T apart and eight runs resolve 1/8 count} -160 710 0 0 0.2 0.2 {}
-T {a dither step of a whole period plus 1/8 keeps the string short; the advance ends 7 x 4.12 tau/100 in, ahead of t9 at ff_cold} -160 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=M2
-W=10
-L=0.35
-nf=2
+T {a step of a whole period plus 1/8 keeps the string short; at k = 7 the ramp stands where 29 undithered periods leave it, short of t9 (35 at ff_cold)} -160 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M2
+W=20
+L=0.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,12 +68,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 730 0 1 {name=l13 sig_type=std_logic lab=dtop}
-C {devices/lab_pin.sym} 220 670 0 1 {name=l14 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l15 sig_type=std_logic lab=dither_n}
-C {devices/lab_pin.sym} 220 700 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {dither switch at the vrefp end, where it sees 1.5 V of gate drive; about 0.4 k, 0.3 % of the string, keeps Gd/G near 3.12} 230 740 0 0 0.2 0.2 {}
-T {off with its gate at vdd, 0.3 V above its source, so its leakage into the string is pA} 230 770 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 670 0 1 {name=l13 sig_type=std_logic lab=dbottom}
+C {devices/lab_pin.sym} 220 730 0 1 {name=l14 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l15 sig_type=std_logic lab=dither}
+C {devices/lab_pin.sym} 220 700 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {dither switch at the ramp end, so that the idle string hangs from vrefp and adds no load to the ramp; at the vrefp end it added 1.6 % to R C} 230 740 0 0 0.2 0.2 {}
+T {the ramp sits below 0.6 V while it conducts, so an nfet has 1.2 V of drive; W 20 keeps it near 0.1 % of the string, since Gd/G must stay near 3 1/8} 230 770 0 0 0.2 0.2 {}
+T {L 0.5 keeps its off current at 85 C far below the 1.1 uA of charge current at t15} 230 800 0 0 0.2 0.2 {}
