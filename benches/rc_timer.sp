@@ -189,7 +189,6 @@ if ok > 0
   print count count_chopped interval_ns ideal_count error_pct
   print tau_us r_kohm c_pf dither_gain delay_low_ns delay_high_ns
   print lead_low_ns lead_high_ns lead_low_chopped_ns lead_high_chopped_ns
-  print rail tap_low tap_high cross_low cross_high
 end
 .endc
 .end
