@@ -1,9 +1,11 @@
 `timescale 1ns / 1ps
 
 module adc_logic #(
-    // nominal loop gain, and the mean timer count at nominal R C that gives w = 1/a1 of the running loop
-    parameter real A1 = 1.03,
-    parameter real N0 = 50.0
+    // Loop gain of the running first loop and the mean timer count, both at tt: the model's
+    // reference weight there is 1.0325 (bandwidth loss included) and the block runs' replica
+    // counts 50.05 periods.
+    parameter real A1 = 0.9685,
+    parameter real N0 = 50.05
 ) (
     input  logic               clk,
     input  logic               rst_n,

@@ -229,9 +229,9 @@ Planted faults, each a patch applied to a copy of the project:
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: opamp, opamp1, integrator1, integrator2, strongarm, ladder, dac_driver, bias, rc_timer |
+| xschem | leaf cells: opamp, opamp1, integrator1, integrator2, strongarm, ladder, dac_driver, bias, rc_timer, chopper |
 | layout | Magic script of integrator1 and the KLayout renderer of its picture |
-| spice | levels above the cells: quantizer, modulator, converter (logic through d_cosim) |
+| spice | levels above the cells: quantizer, timer (replica, choppers and latches), modulator, converter (logic through d_cosim) |
 | rtl | conversion logic with the timer control in SystemVerilog, its Icarus testbench and the d_cosim wrapper |
 | model | real-number model of the modulator and its logic testbench (Verilator), their runner, the discrete-time cascade and the choice of a1, a2 and the combiner |
 | benches | ngspice decks, the crossing search, the block runs of the model and the command benches |
