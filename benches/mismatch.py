@@ -15,7 +15,8 @@ HALF_SCALE = 0.2
 # quantizer decides T/8 ahead of the first pulse edge, and the drivers' 106 to 315 Ohm sit in
 # series with 98 kOhm.
 DYNAMIC = {"quantizer_delay": 11.4e-9, "timer_tau": 3.983e-6, "timer_trip_low": 0.0, "timer_trip_high": 0.0,
-           "timer_delay": 10.3e-9, "dac_delay_high": 0.226e-9, "dac_delay_low": 0.216e-9, "dac_edge_high": 0.075e-9,
+           "timer_delay": 10.3e-9, "timer_dither_gain": 3.117, "timer_noise": 0.7e-3,
+           "dac_delay_high": 0.226e-9, "dac_delay_low": 0.216e-9, "dac_edge_high": 0.075e-9,
            "dac_edge_low": 0.058e-9, "dac_ron_high": 315.4, "dac_ron_low": 105.5}
 
 

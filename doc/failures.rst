@@ -378,3 +378,17 @@ Stronger tail breaks the high taps
    A tail of L 2 or 3 in place of 6 brings the drawn latch back to 9.1 to 12.4 ns at tt, but the
    schematic quantizer then misses the 1 mV fall at the 1.05 V taps, because the charge-return
    devices are sized on the trip point of the L 6 tail. The tail stays at L 6.
+
+d_cosim stalls on an output port wider than 32 bits
+   With the weight word at 14 bits and the code at 17, the logic's d_cosim wrapper had one
+   40-bit output port, and every deck that held it (the converter, the timer bench, the
+   logic's own cosim deck) stopped advancing at time zero under Icarus with no message. The
+   wrapper now leaves through two ports of 32 and 8 bits, which d_cosim joins in order into
+   the same 40 nodes, and the cosim deck runs in 3 s again.
+
+Dither string loading the replica ramp
+   With its switch at the vrefp end, the idle 33-unit dither string hung from the ramp with its
+   far end open, so its poly capacitance charged with the plates: the replica's charge time
+   read 3.56 % above R C at tt against 3 % allowed (1.95 % before the string). The switch
+   moved to the ramp end as an nfet, W 20 so that Gd/G stays near 3 1/8, and the idle string
+   now hangs from vrefp: 2.14 % at tt.

@@ -4,7 +4,7 @@ set unit_length 15.82
 set nmos_groups {
     {vss {M D} {
         M {M1 nfet_01v8 2 0.5 1 ramp discharge vrefn}
-        D {M2 nfet_01v8 5 0.5 1 dbottom dither ramp}}}
+        D {M2 nfet_01v8 5 0.5 4 dbottom dither ramp}}}
 }
 
 # The replica string and the dither string share two rows of integrator1's resistor unit,

@@ -58,7 +58,7 @@ T {dither string, 33 units, so Gd/G = 103/33 = 3.12 and the ramp gains 3.12 k pe
 T {k cycles 0 to 7 over the runs, so the t9 crossing steps through eight phases 0.12 T apart and eight runs resolve 1/8 count} -160 710 0 0 0.2 0.2 {}
 T {a step of a whole period plus 1/8 keeps the string short; at k = 7 the ramp stands where 29 undithered periods leave it, short of t9 (35 at ff_cold)} -160 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M2
-W=5
+W=20
 L=0.5
 nf=1
 mult=1
@@ -76,5 +76,5 @@ C {devices/lab_pin.sym} 220 730 0 1 {name=l14 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 180 700 0 0 {name=l15 sig_type=std_logic lab=dither}
 C {devices/lab_pin.sym} 220 700 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {dither switch at the ramp end, so that the idle string hangs from vrefp and adds no load to the ramp; at the vrefp end it added 1.6 % to R C} 230 740 0 0 0.2 0.2 {}
-T {the ramp sits below 0.6 V while it conducts, so an nfet has 1.2 V of drive; about 0.5 k, 0.4 % of the string} 230 770 0 0 0.2 0.2 {}
+T {the ramp sits below 0.6 V while it conducts, so an nfet has 1.2 V of drive; W 20 keeps it near 0.1 % of the string, since Gd/G must stay near 3 1/8} 230 770 0 0 0.2 0.2 {}
 T {L 0.5 keeps its off current at 85 C far below the 1.1 uA of charge current at t15} 230 800 0 0 0.2 0.2 {}
