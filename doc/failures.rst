@@ -378,3 +378,14 @@ Stronger tail breaks the high taps
    A tail of L 2 or 3 in place of 6 brings the drawn latch back to 9.1 to 12.4 ns at tt, but the
    schematic quantizer then misses the 1 mV fall at the 1.05 V taps, because the charge-return
    devices are sized on the trip point of the L 6 tail. The tail stays at L 6.
+
+Regrouping the latch on its channel
+   The regenerative devices were gathered at the left end of both rows, and then drawn as a
+   core with a channel of its own eleven nets, the output logic beside it on a second channel
+   joined on metal3. The wiring on dp, dn, op and on fell only from 12.5 to 18.0 fF to 11.3 to
+   16.4 fF, because most of it is the per-unit metal2 straps and the parallel metal3 stubs
+   (op to on alone stays at 4.1 fF), not the length of the tracks. The core also left op and on
+   0.35 to 1.4 fF apart where the old order kept them balanced, and the extracted latch then
+   missed the 1 mV decisions of both signs at tt (an offset of more than 1 mV, the -30 mV step
+   still resolved). The old drawing is kept. Not fixed: the core needs mirrored devices with
+   their own short metal1 and metal2 straps, not stubs to any channel.
