@@ -387,5 +387,6 @@ Regrouping the latch on its channel
    (op to on alone stays at 4.1 fF), not the length of the tracks. The core also left op and on
    0.35 to 1.4 fF apart where the old order kept them balanced, and the extracted latch then
    missed the 1 mV decisions of both signs at tt (an offset of more than 1 mV, the -30 mV step
-   still resolved). The old drawing is kept. Not fixed: the core needs mirrored devices with
+   still resolved). Stubs kept 1 um apart in place of 0.7 um need a gap of 2 um and a reach of
+   3 um, and the longer rows raise dp to 13.9 fF. The old drawing is kept. Not fixed: the core needs mirrored devices with
    their own short metal1 and metal2 straps, not stubs to any channel.
