@@ -384,9 +384,9 @@ Regrouping the latch on its channel
    core with a channel of its own eleven nets, the output logic beside it on a second channel
    joined on metal3. The wiring on dp, dn, op and on fell only from 12.5 to 18.0 fF to 11.3 to
    16.4 fF, because most of it is the per-unit metal2 straps and the parallel metal3 stubs
-   (op to on alone stays at 4.1 fF), not the length of the tracks. The core also left op and on
-   0.35 to 1.4 fF apart where the old order kept them balanced, and the extracted latch then
-   missed the 1 mV decisions of both signs at tt (an offset of more than 1 mV, the -30 mV step
-   still resolved). Stubs kept 1 um apart in place of 0.7 um need a gap of 2 um and a reach of
-   3 um, and the longer rows raise dp to 13.9 fF. The old drawing is kept. Not fixed: the core needs mirrored devices with
-   their own short metal1 and metal2 straps, not stubs to any channel.
+   (op to on alone stays at 4.1 fF), not the length of the tracks. Each core drawing also
+   missed the 1 mV decisions at tt while the -30 mV step still resolved, an offset of more
+   than 1 mV that the old order does not show, so the two halves' wiring is not matched well
+   enough. Stubs kept 1 um apart in place of 0.7 um need a gap of 2 um and a reach of 3 um,
+   and the longer rows raise dp to 13.9 fF. The old drawing is kept. Not fixed: the core needs
+   mirrored devices with their own short metal1 and metal2 straps, not stubs to any channel.
