@@ -392,3 +392,15 @@ Dither string loading the replica ramp
    read 3.56 % above R C at tt against 3 % allowed (1.95 % before the string). The switch
    moved to the ramp end as an nfet, W 20 so that Gd/G stays near 3 1/8, and the idle string
    now hangs from vrefp: 2.14 % at tt.
+
+Regrouping the latch on its channel
+   The regenerative devices were gathered at the left end of both rows, and then drawn as a
+   core with a channel of its own eleven nets, the output logic beside it on a second channel
+   joined on metal3. The wiring on dp, dn, op and on fell only from 12.5 to 18.0 fF to 11.3 to
+   16.4 fF, because most of it is the per-unit metal2 straps and the parallel metal3 stubs
+   (op to on alone stays at 4.1 fF), not the length of the tracks. Each core drawing also
+   missed the 1 mV decisions at tt while the -30 mV step still resolved, an offset of more
+   than 1 mV that the old order does not show, so the two halves' wiring is not matched well
+   enough. Stubs kept 1 um apart in place of 0.7 um need a gap of 2 um and a reach of 3 um,
+   and the longer rows raise dp to 13.9 fF. The old drawing is kept. Not fixed: the core needs
+   mirrored devices with their own short metal1 and metal2 straps, not stubs to any channel.
