@@ -29,14 +29,15 @@ NAMES = (
 )
 
 DAC_NAMES = ("dac_delay_high", "dac_delay_low", "dac_edge_high", "dac_edge_low", "dac_ron_high", "dac_ron_low")
-TIMER_NAMES = ("timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay", "timer_dither_gain", "timer_noise")
+TIMER_NAMES = ("timer_tau", "timer_delay", "timer_dither_gain", "timer_noise")
 
 # the timer deck prints a figure named error_pct
 PROBLEMS = decks.PROBLEMS.replace(r"^\s*error", r"^\s*error(?!_pct =)")
 
 TAPS = {"t9": 9, "t11": 11, "t12": 12, "t13": 13, "t15": 15}
 LATCHES = (("q1", "low", "t9"), ("q1", "mid", "t12"), ("q1", "high", "t15"),
-           ("q2", "low", "t11"), ("q2", "mid", "t12"), ("q2", "high", "t13"))
+           ("q2", "low", "t11"), ("q2", "mid", "t12"), ("q2", "high", "t13"),
+           ("timer", "low", "t9"), ("timer", "high", "t15"))
 
 # Latch ramps at the sample clock: a coarse pass of 4 mV a decision, then a fine pass of
 # 0.5 mV a decision about each coarse trip. With a 5 ns step cap the latch at t15 turned at
@@ -168,7 +169,9 @@ def latch_figures(where, folder, timing):
     fine = trips(folder / "fine" / "ramp.txt", where["vdd"], taps)
     figures = dict(taps)
     for (quantizer, name, _), trip in zip(LATCHES, fine):
-        figures[f"{quantizer}_trip_{name}"] = trip
+        # a timer latch takes the ramp on the input that a quantizer latch gives the tap, so
+        # its trip is the other sign of the one measured here
+        figures[f"{quantizer}_trip_{name}"] = -trip if quantizer == "timer" else trip
     return figures
 
 
@@ -229,12 +232,9 @@ def timer_deck(where):
 def timer_figures(folder):
     values = printed(folder / "ngspice.log", TIMER_FIGURES)
     return {
-        # the crossings are taken on the ramp itself, so the latch trips are part of the delay
-        # and the count, not of the thresholds
+        # the crossings are taken on the ramp itself; the latches' trips come from the latch ramps
         "timer_tau": blocks.time_constant(values["cross_low"], values["cross_high"], values["rail"],
                                           values["tap_low"], values["tap_high"]),
-        "timer_trip_low": 0.0,
-        "timer_trip_high": 0.0,
         "timer_delay": max(values["delay_low_ns"], values["delay_high_ns"]) * 1e-9,
         "timer_dither_gain": values["dither_gain"],
         "timer_noise": TIMER_NOISE,

@@ -115,10 +115,51 @@ meas tran code5 find code at=1078.6n
 meas tran valid1 find v(code_valid) at=427.5n
 meas tran valid5 find v(code_valid) at=1078.6n
 
-* w at its reset value 3977/4096, and the timer's switch closed until its first run
+* w at its reset value, 1 / A1 to 12 fractional bits, and the timer's switch closed until its first run
 meas tran weight_reset find weight at=1078.6n
 meas tran discharge_min min v(timer_discharge) from=150n to=1.2u
 meas tran timer_clock_max max v(timer_clock) from=150n to=1.2u
 
+* every figure against its expected value; make logic-cosim fails unless failures is 0
+let failures = 0
+let failures = failures + (abs(k3_rise - (1)) gt 0.01)
+let failures = failures + (abs(k3_fall - (7)) gt 0.01)
+let failures = failures + (abs(k2_rise - (2)) gt 0.01)
+let failures = failures + (abs(k2_fall - (6)) gt 0.01)
+let failures = failures + (abs(k1_rise - (3)) gt 0.01)
+let failures = failures + (abs(k1_fall - (5)) gt 0.01)
+let failures = failures + (abs(k3_again_rise - (1)) gt 0.01)
+let failures = failures + (abs(k3_again_fall - (7)) gt 0.01)
+let failures = failures + (abs(k2_after_0_rise - (2)) gt 0.01)
+let failures = failures + (abs(k2_after_0_fall - (6)) gt 0.01)
+let failures = failures + (abs(pwm2_k1_rise - (3)) gt 0.01)
+let failures = failures + (abs(pwm2_k1_fall - (5)) gt 0.01)
+let failures = failures + (abs(pwm2_k3_rise - (1)) gt 0.01)
+let failures = failures + (abs(pwm2_k3_fall - (7)) gt 0.01)
+let failures = failures + (abs(pwm2_k2_rise - (2)) gt 0.01)
+let failures = failures + (abs(pwm2_k2_fall - (6)) gt 0.01)
+let failures = failures + (abs(pwm1_n_k3_fall - (1)) gt 0.01)
+let failures = failures + (abs(pwm1_n_k3_rise - (7)) gt 0.01)
+let failures = failures + (abs(code1 - (1)) gt 0.01)
+let failures = failures + (abs(code2 - (3)) gt 0.01)
+let failures = failures + (abs(code3 - (3)) gt 0.01)
+let failures = failures + (abs(code4 - (2)) gt 0.01)
+let failures = failures + (abs(code5 - (-2)) gt 0.01)
+if valid1 > 0.9
+  let failures = failures + 1
+end
+if valid5 < 0.9
+  let failures = failures + 1
+end
+if abs(weight_reset - 4229 / 4096) > 0.1 / 4096
+  let failures = failures + 1
+end
+if discharge_min < 0.9
+  let failures = failures + 1
+end
+if timer_clock_max > 0.9
+  let failures = failures + 1
+end
+print failures
 .endc
 .end

@@ -50,41 +50,15 @@ cchop chop 0 10f
 ctlow tlow 0 10f
 cthigh thigh 0 10f
 
-* Copies of the replica string and plates, measured beside the cell: the string between
-* vrefp and the middle of the t9 to t15 window, the plates by the current of a slow ramp.
+* Two more replicas, measured beside the one under test, so that R and C carry the same
+* wiring and extraction: one with its ramp held in the middle of the t9 to t15 window for the
+* string, one on a slow ramp whose current less the string's gives the ramp node's capacitance.
 * A d_cosim image runs once, so the deck holds one transient and no op or ac analysis.
-.subckt ten_units top bottom sub
-xr1 top n1 sub sky130_fd_pr__res_high_po_1p41 l=15.82
-xr2 n1 n2 sub sky130_fd_pr__res_high_po_1p41 l=15.82
-xr3 n2 n3 sub sky130_fd_pr__res_high_po_1p41 l=15.82
-xr4 n3 n4 sub sky130_fd_pr__res_high_po_1p41 l=15.82
-xr5 n4 n5 sub sky130_fd_pr__res_high_po_1p41 l=15.82
-xr6 n5 n6 sub sky130_fd_pr__res_high_po_1p41 l=15.82
-xr7 n6 n7 sub sky130_fd_pr__res_high_po_1p41 l=15.82
-xr8 n7 n8 sub sky130_fd_pr__res_high_po_1p41 l=15.82
-xr9 n8 n9 sub sky130_fd_pr__res_high_po_1p41 l=15.82
-xr10 n9 bottom sub sky130_fd_pr__res_high_po_1p41 l=15.82
-.ends
-vcopytop copytop 0 {vrefp}
-xcopy1 copytop c1 0 ten_units
-xcopy2 c1 c2 0 ten_units
-xcopy3 c2 c3 0 ten_units
-xcopy4 c3 c4 0 ten_units
-xcopy5 c4 c5 0 ten_units
-xcopy6 c5 c6 0 ten_units
-xcopy7 c6 c7 0 ten_units
-xcopy8 c7 c8 0 ten_units
-xcopy9 c8 c9 0 ten_units
-xcopy10 c9 c10 0 ten_units
-xunit1 c10 c11 0 sky130_fd_pr__res_high_po_1p41 l=15.82
-xunit2 c11 c12 0 sky130_fd_pr__res_high_po_1p41 l=15.82
-xunit3 c12 copybottom 0 sky130_fd_pr__res_high_po_1p41 l=15.82
-vcopybottom copybottom 0 0.9
+vstring stringramp 0 0.9
+xstring vdd 0 vrefp vrefn 0 0 stringramp rc_timer
 vplates plates 0 pwl(0 0.6 17.6u 1.2)
-xplate1 plates platesense sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xplate2 plates platesense sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xplate3 plates platesense sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-vplatesense platesense 0 0
+vplatesense plates platesramp 0
+xplates vdd 0 vrefp vrefn 0 0 platesramp rc_timer
 
 * two more replicas with their ramp held where the dither acts, dither string in and out, for Gd/G
 vprobeon probeon 0 0.45
@@ -97,8 +71,8 @@ set num_threads=1
 let period = 40.69n
 let start = 20n
 
-save clk tlow thigh discharge chop xtimer.ramp vrefn vdd t9 t15 vrefp copytop copybottom
-+ vcopybottom#branch vprobeon#branch vprobeoff#branch vplatesense#branch
+save clk tlow thigh discharge chop xtimer.ramp vrefn vdd t9 t15 vrefp plates
++ vstring#branch vprobeon#branch vprobeoff#branch vplatesense#branch
 * With a 1 ns step cap a nand latch flipped for one step at ff_cold and read as an early
 * count; caps of 0.25 and 0.1 ns agree.
 tran 0.1n 17.6u 0 0.25n
@@ -110,9 +84,9 @@ meas tran tap_low find v(t9) at=$&quiet
 meas tran tap_high find v(t15) at=$&quiet
 meas tran rail find v(vrefp) at=$&quiet
 meas tran base find v(vrefn) at=$&quiet
-let string_ohm = (v(copytop) - v(copybottom)) / i(vcopybottom)
+let string_ohm = (v(vrefp) - 0.9) / abs(i(vstring))
 let gain_on_off = i(vprobeon) / i(vprobeoff) - 1
-let plate_farad = abs(i(vplatesense)) * 17.6u / 0.6
+let plate_farad = (i(vplatesense) + (v(vrefp) - v(plates)) / string_ohm) * 17.6u / 0.6
 meas tran string_at find string_ohm at=$&quiet
 meas tran gain_at find gain_on_off at=$&quiet
 meas tran plate_at find plate_farad at=8.8u

@@ -27,9 +27,9 @@ START_SPAN = 0.1
 AGREEMENT_DB = 0.5
 
 # The grid finds the best amplitude on one seed, and the peak is then taken on three seeds with
-# four times the record, on the same tones to within 6 Hz. At 65536 codes three seeds spread over
-# up to 0.64 dB at ss_hot near 0 dBFS, at 131072 codes over up to 0.47 dB.
-LONG = 4
+# eight times the record, on the same tones to within 6 Hz. Seeds that also draw the sine's
+# phase and the start state spread over 0.51 dB at ss_hot on 262144 codes.
+LONG = 8
 # the timer's first average of 32 runs loads w about 2060 samples after reset
 SETTLE = 2200
 # the record for the reference weight: -6 dBFS at the middle tone, long, since w_ref from 65536

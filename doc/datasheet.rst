@@ -169,13 +169,13 @@ ff_cold (1.98 V, -20 C, res and cap low).
      - 58.0
      - integrator1_loop
      - transistors
-   * - Drawn integrator 1 alone, UGB (MHz) (a)
+   * - Drawn integrator 1 alone on a fixed 10 uA bias, UGB (MHz) (a)
      - at least 35
      - 60.0
      - 53.6
      - 86.1
      - 62.9
-     - integrator1_alone
+     - integrator1_alone (``signoff/integrator1.toml``)
      - extracted integrator1
    * - Integrator-2 amplifier UGB in its loop (MHz) (a)
      - at least 35

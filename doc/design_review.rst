@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 concrete cases through it by hand. A second review of the plan added one case on the start-up
 bench. Rows 12 to 20 come from a review of the landed first circuit, by reading its netlists and
 by runs on it, rows 21 to 24 from the review of the amendments that added the weighted
-combiner and its R C timer, and row 25 from a review of the signed-off converter. The table keeps each failing case, its severity, the fix and the test or run that covers
+combiner and its R C timer, and rows 25 to 35 from a review of the signed-off converter and of
+the amendments that followed it. The table keeps each failing case, its severity, the fix and the test or run that covers
 it now. A run named here is a bench of ``signoff/adc.toml`` or a test under ``tests/``; where the
 covering run does not exist yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -222,3 +223,82 @@ covering run does not exist yet, the row says so and the item stands in ``signof
        each direction's delay and edge, and the model takes both.
      - row model_agreement (bench dc) at every corner; ``tests/test_model.py`` (a pulse that
        starts or ends 1 ns later moves the average by its charge).
+   * - 26
+     - The rc_timer bench released the discharge and clocked its latches at a phase that the
+       logic never uses. At the logic's phase the t15 crossing at tt fell 0.28 ns after a latch
+       edge and the count flipped between 49 and 50 (the whole converter counted 49).
+     - moves w by one count
+     - The bench runs the logic itself through d_cosim. A 33-unit dither string, switched in
+       for k = 0 to 7 periods after release, steps the t9 crossing by about T/8, and the logic
+       averages 32 runs, so a count resolves to 1/8 period.
+     - bench rc_timer (row timer_interval); row weight_error (bench model) at every corner.
+   * - 27
+     - The two timer latches cancelled each other's delay but not their trip offsets (3.9 to
+       5.4 mV sigma on ramps of 0.75 and 0.45 V/tau): w spread 2.3 to 2.7 % sigma.
+     - costs about 1 dB at three sigma
+     - A chopper of transmission gates in front of each latch swaps ramp and tap on alternate
+       runs and the logic reads the inverted decision, so each offset enters the mean once with
+       each sign.
+     - rows sndr_mismatch and weight_error_mismatch (bench mismatch, 30 samples, each with its
+       timer latches' trips from the latch ramps and its replica ratio).
+   * - 28
+     - The logic's w a1 was 0.965 to 0.980 at the four corners, while the weight that cancels
+       the leak of e1 lies near 1.00 a1: the 0.98 bandwidth factor in a1nom is not borne out.
+     - costs 0.7 dB at the ff_cold peak
+     - A1 and N0 set at tt from w_ref, the ratio of the in-band cross-spectra of k1 and of the
+       stage-2 difference with e1 (``measure/weight.py``), and from the drawn replica's mean
+       count. One constant serves every corner.
+     - row weight_error (bench model, which prints w, w_ref and their error) at every corner.
+   * - 29
+     - A count that flips one step between runs changes w while the converter runs and mixes
+       out-of-band noise into the band (1.1 dB in second order, far more in fourth).
+     - costs 1.1 dB in second order
+     - w is loaded only from an average of 32 runs and moves at most one step of 1/4096
+       (0.024 %) at a time. The model's timer carries a latch noise of 0.7 mV, an estimate, so
+       a flip shows there too.
+     - ``benches/sndr_peak.py`` refuses a record whose weight steps by more than one LSB; rows
+       weight_error and weight_error_mismatch.
+   * - 30
+     - C2's bottom plate sat on integrator 2's virtual ground, which took its substrate
+       capacitance and substrate noise there.
+     - minor
+     - Bottom plate on the output, as C1. The kit's MIM model has no bottom-plate term, so the
+       loop rows do not move (61.77 MHz and 69.45 deg at tt before and after).
+     - rows ugb_integrator2 and pm_integrator2 (bench integrator2_loop) at every corner.
+   * - 31
+     - The power figure summed signed rail powers, so vrefn's sunk current came in negative.
+     - minor
+     - Each rail's mean power counts with its magnitude.
+     - ``tests/test_converter.py``; row power (bench dc).
+   * - 32
+     - Every weighted peak sat at 0 dBFS with SNDR still rising, and the three seeds varied only
+       the noise.
+     - watch
+     - The model bench runs five more levels up to +3 dBFS for the datasheet's curve (the row
+       keeps its peak up to 0 dBFS), and each seed also draws the sine's phase and both
+       integrators' start state.
+     - bench model; ``doc/sndr_level.png``; ``tests/test_model.py``.
+   * - 33
+     - A schematic with a broken line netlisted with exit 0 and a device dropped; a wrong kit
+       gave a bare make error and PDK was honoured by xschem alone; the model took a negative
+       resistor or a zero capacitor and returned codes.
+     - hides a broken circuit
+     - Each netlist is counted against its schematic (``mk/netlist_check.py``); make checks
+       $PDK_ROOT/$PDK up front and layout, flow and renderer take the kit from PDK; the model
+       runner refuses a parameter no circuit has, with the file and line it came from.
+     - ``tests/test_netlist_check.py``, ``tests/test_build.py``, ``tests/test_model.py``.
+   * - 34
+     - integrator1_alone gave 86.1 MHz at ss_cold against 47.4 MHz in integrator1_loop.
+     - checked
+     - The same single falling crossing: the bench feeds the nominal 10 uA, where the bias cell
+       gives 7.6 uA at ss_cold, and the loop gain falls only about 8 dB a decade near its
+       crossing. With 7.6 uA the bench reads 48.9 MHz. The bench keeps its nominal bias.
+     - a run of the bench's deck at 7.6 uA (recorded in the deck's comment).
+   * - 35
+     - The transistors showed H2 at -64 dBc where the model had -76 to -80 dBc.
+     - the model is 1 to 2 dB optimistic
+     - The source was the driver's unequal delays (row 25); with both delays the model
+       reproduces H2 near -66 dBc on 2048 codes, and the resized driver removes it.
+     - model runs with the old and new driver's delays; the transistor sine at two tones
+       (``make sim-transistors``, ``make sim-second``) was not run, and stands in
+       ``signoff/pending``.

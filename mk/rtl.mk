@@ -17,4 +17,6 @@ rtl-test: build/rtl/adc_logic_tb.vvp
 
 # d_cosim finds the image relative to the project root
 logic-cosim: build/rtl/adc_logic_cosim.vvp
-	ngspice -b benches/logic_cosim.sp
+	ngspice -b benches/logic_cosim.sp > build/rtl/logic_cosim.log 2>&1 || { tail -20 build/rtl/logic_cosim.log; exit 1; }
+	@grep -E '^failures' build/rtl/logic_cosim.log
+	@grep -qE '^failures = 0(\.0+e\+00)?$$' build/rtl/logic_cosim.log

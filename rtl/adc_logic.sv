@@ -2,10 +2,10 @@
 
 module adc_logic #(
     // Loop gain of the running first loop and the mean timer count, both at tt: the model's
-    // reference weight there is 1.0325 (bandwidth loss included) and the block runs' replica
-    // counts 50.05 periods.
+    // reference weight there is 1.0330 (bandwidth loss included) and the drawn replica, with
+    // its extraction, counts 52.71 periods.
     parameter real A1 = 0.9685,
-    parameter real N0 = 50.05
+    parameter real N0 = 52.71
 ) (
     input  logic               clk,
     input  logic               rst_n,

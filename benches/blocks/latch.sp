@@ -70,15 +70,30 @@ xlatch6 vdd 0 clkq t13 in6 q6 qb6 strongarm
 xbuffer6 q6 0 0 vdd vdd b6 sky130_fd_sc_hd__buf_2
 cbuffer6 b6 0 10f
 
+* timer low and high, the timer's latches on the taps they watch
+vcenter7 source7 ramp {center7}
+rfeed7 source7 in7 300
+cfeed7 in7 0 0.5p
+xlatch7 vdd 0 clkq t9 in7 q7 qb7 strongarm
+xbuffer7 q7 0 0 vdd vdd b7 sky130_fd_sc_hd__buf_2
+cbuffer7 b7 0 10f
+
+vcenter8 source8 ramp {center8}
+rfeed8 source8 in8 300
+cfeed8 in8 0 0.5p
+xlatch8 vdd 0 clkq t15 in8 q8 qb8 strongarm
+xbuffer8 q8 0 0 vdd vdd b8 sky130_fd_sc_hd__buf_2
+cbuffer8 b8 0 10f
+
 .control
 set num_threads=1
 set wr_vecnames
 op
 wrdata taps.txt v(t9) v(t11) v(t12) v(t13) v(t15)
 set wr_singlescale
-save v(clkq) v(source1) v(q1) v(source2) v(q2) v(source3) v(q3) v(source4) v(q4) v(source5) v(q5) v(source6) v(q6)
+save v(clkq) v(source1) v(q1) v(source2) v(q2) v(source3) v(q3) v(source4) v(q4) v(source5) v(q5) v(source6) v(q6) v(source7) v(q7) v(source8) v(q8)
 tran 0.1n $&stop 0 1n
-wrdata ramp.txt v(clkq) v(source1) v(q1) v(source2) v(q2) v(source3) v(q3) v(source4) v(q4) v(source5) v(q5) v(source6) v(q6)
+wrdata ramp.txt v(clkq) v(source1) v(q1) v(source2) v(q2) v(source3) v(q3) v(source4) v(q4) v(source5) v(q5) v(source6) v(q6) v(source7) v(q7) v(source8) v(q8)
 rusage all
 .endc
 .end

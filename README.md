@@ -75,7 +75,7 @@ was resized.
 | Integrator-1 phase margin (deg) (a) | at least 50 | 76.3 | 80.3 | 80.8 | 73.0 | integrator1_loop | transistors |
 | Amplifier 1 DC gain (dB) (a) | at least 60 | 78.7 | 77.4 | 77.5 | 79.5 | integrator1_loop | transistors |
 | Input resistance, Rin with Rx (kOhm) (a) | at least 50 | 68.8 | 80.1 | 76.1 | 58.0 | integrator1_loop | transistors |
-| Drawn integrator 1 alone, UGB (MHz) (a) | at least 35 | 60.0 | 53.6 | 86.1 | 62.9 | integrator1_alone | extracted integrator1 |
+| Drawn integrator 1 alone on a fixed 10 uA bias, UGB (MHz) (a) | at least 35 | 60.0 | 53.6 | 86.1 | 62.9 | integrator1_alone of `signoff/integrator1.toml` | extracted integrator1 |
 | Integrator-2 amplifier UGB in its loop (MHz) (a) | at least 35 | 61.8 | 47.0 | 44.8 | 82.6 | integrator2_loop | transistors |
 | Integrator-2 phase margin (deg) (a) | at least 50 | 69.4 | 74.4 | 76.7 | 64.1 | integrator2_loop | transistors |
 | Amplifier 2 DC gain (dB) (a) | at least 60 | 71.9 | 71.4 | 71.3 | 72.3 | integrator2_loop | transistors |
@@ -91,8 +91,10 @@ was resized.
 | Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.643 (slow), 2.017 (fast) | | | | logic_flow | OpenROAD, sky130hd |
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.344 (slow), 0.153 (fast) | | | | logic_flow | OpenROAD, sky130hd |
 
-The power at the other corners and the input resistance are printed by the benches but judged
-at tt only or not at all. The DC error is the worse of plus and minus half scale, from the
+The power at the other corners is printed by the bench but judged at tt only. The drawn
+integrator alone runs on a fixed 10 uA bias, where the bias cell gives 7.6 uA at ss_cold; its
+loop gain falls only about 8 dB a decade near the crossing, so it reads 86.1 MHz there, and
+48.9 MHz on 7.6 uA, as the 47.4 MHz of the loop bench. The DC error is the worse of plus and minus half scale, from the
 sinc2-weighted average of 64 codes after 16 settling samples, against the ideal transfer with
 the nominal 1 kOhm source. Each whole-converter transient starts from a 1 us supply ramp with
 every node at 0 V and releases reset at 1.8 us; the first valid code comes four samples after
@@ -210,27 +212,38 @@ each design failure met with its cause and fix in `doc/failures.rst`.
 ## Use
 
 ```
-make sim     # Python packages into build/venv, netlists, layout, logic and model, then a -6 dBFS sine at 51 kHz through the whole converter and through the model at tt: codes and spectra in build/sim/
+make sim     # Python packages into build/venv, netlists, layouts, logic and model, then the block runs at tt and a -6 dBFS sine at 48.8 kHz through the model: codes and spectrum in build/sim/
 make test    # the same build, pytest, then signoff run on every configuration in signoff/
-make sim-second  # as make sim with a -2 dBFS sine near 21 kHz, whose harmonics up to the ninth lie in the band: build/sim_second/
 ```
 
-Both need only the tools of the design machine: ngspice 45 with XSPICE d_cosim, xschem, Magic,
-Netgen, KLayout, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD with OpenSTA and the
-OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 with venv, the
-SKY130 PDK under `$PDK_ROOT` (default /opt/pdk, with PDK defaulting to sky130A) and `signoff`.
-The Python packages of `requirements.txt` are installed by make into `build/venv`. `.ci/run`
-runs `make test`. `make sim` runs about two CPU-hours of ngspice.
+On an 8-core design machine `make sim` takes about 3 minutes of wall time from a fresh clone
+(1.5 minutes once built), `make test` about 40 minutes. Neither needs more than about 2 GB of
+memory (each ngspice run holds 150 to 600 MB, and make test runs up to eight at once), and
+build/ grows to about 1 GB, of which the Python packages take 220 MB. The transistor sines are
+targets of their own: `make sim-transistors` converts the same kind of sine through the whole
+converter on transistors and through the model (about two CPU-hours), and `make sim-second` a
+-2 dBFS sine near 21 kHz, whose harmonics up to the ninth lie in the band.
 
-Other targets: `make layout` draws integrator1 and strongarm into `build/layout/`, `make
-layout-image` renders `doc/integrator1_layout.png` and `doc/strongarm_layout.png` from them, `make model` builds the model and the logic
-testbench in Verilator, `make logic-bench` runs that testbench, `make rtl-test` the Icarus
-testbench, `make logic-flow` the OpenROAD flow of the logic with its timing at both corners,
+Both commands need only the tools of the design machine: ngspice 45 with XSPICE d_cosim, xschem
+3.4, Magic 8.3, Netgen 1.5, KLayout 0.30, Icarus Verilog 13, Verilator 5.046 or later (5.032
+rejects the model's --sched-zero-delay, and make says so), Yosys 0.69, OpenROAD with OpenSTA and
+the OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 with venv, the
+SKY130 PDK under `$PDK_ROOT/$PDK` (defaults /opt/pdk and sky130A; make stops at once with the path
+it looked for when the kit is not there) and `signoff`. The Python packages of
+`requirements.txt` are installed by make into `build/venv`; `make layout-image` needs a Python
+with KLayout's module, found from `$PYTHON_EXE` or /opt/eda/bin/python. `.ci/run` runs
+`make test`.
+
+Other targets: `make layout` draws integrator1, strongarm and rc_timer into `build/layout/`,
+`make layout-image` renders their pictures in `doc/`, `make model` builds the model and the
+logic testbench in Verilator, `make logic-bench` runs that testbench, `make rtl-test` the Icarus
+testbench, `make logic-cosim` the logic through d_cosim in ngspice against its expected edges
+and codes, `make logic-flow` the OpenROAD flow of the logic with its timing at both corners,
 `make coefficients` and `make combiner` write `doc/coefficients.rst` and `doc/combiner.rst`
 (design calculations on the discrete-time cascade), `make datasheet-plots` draws
-`doc/sndr_level.png` and `doc/offsets.png` from the last `signoff run` of adc, and `make
-crossings` runs the block benches at the crossings of the specification's ranges
-(`doc/crossings.rst`).
+`doc/sndr_level.png` and `doc/offsets.png` from the folders of a whole `signoff run
+signoff/adc.toml`, which must be run first, and `make crossings` runs the block benches at the
+crossings of the specification's ranges (`doc/crossings.rst`).
 
 ## Sign-off
 
