@@ -7,7 +7,7 @@ from benches import blocks, converter, decks
 
 VDD = 1.8
 TAPS = {"t9": 0.75, "t11": 0.85, "t12": 0.9, "t13": 0.95, "t15": 1.05}
-TRIPS = [2.3e-3, -4.1e-3, 0.7e-3, -1.2e-3, 5.6e-3, -0.2e-3]
+TRIPS = [2.3e-3, -4.1e-3, 0.7e-3, -1.2e-3, 5.6e-3, -0.2e-3, 1.6e-3, -3.3e-3]
 
 
 def write_ramp(path, trips=TRIPS, undefined=None, undefined_count=3):
@@ -34,7 +34,7 @@ def write_ramp(path, trips=TRIPS, undefined=None, undefined_count=3):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_trips_of_six_latches_within_half_a_step(tmp_path):
+def test_trips_of_eight_latches_within_half_a_step(tmp_path):
     write_ramp(tmp_path / "ramp.txt")
     found = blocks.trips(tmp_path / "ramp.txt", VDD, TAPS)
     step = 2 * blocks.FINE[0] / blocks.FINE[1]
@@ -48,7 +48,7 @@ def test_three_unresolved_decisions_fail(tmp_path):
 
 
 def test_trip_outside_the_ramp_fails(tmp_path):
-    write_ramp(tmp_path / "ramp.txt", trips=[*TRIPS[:5], 0.02])
+    write_ramp(tmp_path / "ramp.txt", trips=[*TRIPS[:7], 0.02])
     with pytest.raises(converter.RunFailed):
         blocks.trips(tmp_path / "ramp.txt", VDD, TAPS)
 
@@ -84,8 +84,8 @@ RUNS = {
     "stage1": {},
     "stage2": {},
     "noise": {},
-    "latch": blocks.latch_parameters([0.75, 0.9, 1.05, 0.85, 0.9, 0.95], blocks.COARSE),
-    "quantizer": {f"trip{index}": 0.9 for index in range(1, 7)},
+    "latch": blocks.latch_parameters([0.75, 0.9, 1.05, 0.85, 0.9, 0.95, 0.75, 1.05], blocks.COARSE),
+    "quantizer": {f"trip{index}": 0.9 for index in range(1, 9)},
     "dac": {"start": blocks.DAC_START, "width": blocks.DAC_WIDTH},
 }
 
