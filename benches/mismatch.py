@@ -79,8 +79,6 @@ def main():
     print(f"error_pct = {abs(sinc2.worst(errors)):.4f}")
 
     # the weight and the SNDR with the sample's timer latches and replica
-    for name in ("low", "high"):
-        print(f"timer_offset_{name}_mv = {parameters[f'timer_trip_{name}'] * 1e3:.3f}")
     ratio = replica_ratio(where, where["folder"] / "replica")
     parameters["timer_tau"] *= ratio
     print(f"replica_ratio = {ratio:.6f}")

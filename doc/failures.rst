@@ -404,3 +404,22 @@ Regrouping the latch on its channel
    enough. Stubs kept 1 um apart in place of 0.7 um need a gap of 2 um and a reach of 3 um,
    and the longer rows raise dp to 13.9 fF. The old drawing is kept. Not fixed: the core needs
    mirrored devices with their own short metal1 and metal2 straps, not stubs to any channel.
+
+Schematic copies beside a drawn replica
+   Once rc_timer was drawn, the timer bench compared the extracted replica's charge time with
+   R and C measured on schematic copies of its string and plates, which carry neither its
+   wiring nor the metal4-over-metal3 term on its plates: 7.5 % at tt against 3 % allowed, and
+   the count rose from 50 to 53, so w read 5.3 % high against w_ref. The bench now measures R
+   and C on two more instances of the drawn cell (0.92 % at tt), and N0 was set again at tt
+   from the drawn replica's count, 52.71.
+
+Seeds that draw phase and start state spread wider
+   With each seed drawing the sine's phase and both integrators' start state, the three
+   seeds of the weighted peak at 16 kHz at ss_hot spread over 0.51 dB on 262,144 codes, past
+   the bench's 0.5 dB, and the model bench stopped. The seed records are now 524,288 codes.
+
+Weight spread under mismatch
+   The weight under mismatch spreads 0.57 % sigma about the nominal, and 2 of 30 samples miss
+   the 1 % budget (+1.96 % and -1.23 %), though each sample's two timer latches are chopped
+   and its replica lies within 0.17 % of nominal. The quantizer-1 threshold span correlates
+   only 0.22 with the error, so the cause is not traced. Not fixed; listed as pending.

@@ -60,13 +60,20 @@ dac_driver's pull-up (it sits at rest on the loop decks' ports, 300 in place of 
 98 kOhm), the kickback row (b), from the same run, whose deck has since gained the timer's ports,
 held idle, and integrates two periods in place of four to fit CI's time (0.00027 % at tt on the
 new deck), and the mismatch row (c), run on the sources before the dac_driver's pull-up
-was resized.
+was resized. The rows marked (d) come from `signoff sim` runs after the timer, the drawn
+replica and its calibration (N0 = 52.71, A1 = 0.9685) landed, with the peak taken on records of
+524,288 codes whose three seeds also draw the sine's phase and the start state; the rows marked
+(e) from `signoff sim signoff/adc.toml mismatch --samples 30` on the same sources. The logic rows
+come from runs on the logic before N0 moved from 50.05 to 52.71, which changes one constant.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR in 192 kHz, weighted combiner (dB) | at least 50 (56 stretch) | 59.30 | 56.59 | 57.20 | 62.13 | model | model |
-| Same, plain combiner, printed beside (dB) | | 59.32 | 49.49 | 51.48 | 52.27 | model | model |
-| DC code error under mismatch, worst of 30 samples (%FS) (c) | at most 1.5 | 0.621 | | | | mismatch | model, offset and ratios from block runs at tt_mm |
+| Peak SNDR in 192 kHz, weighted combiner (dB) (d) | at least 50 (56 stretch) | 58.89 | 56.60 | 57.13 | 62.95 | model | model |
+| Weight against w_ref of the running first loop (%) (d) | within 1 | -0.22 | +0.34 | -0.21 | -0.27 | model | model |
+| Same, plain combiner, printed beside (dB) (d) | | 59.02 | 49.53 | 51.38 | 52.25 | model | model |
+| DC code error under mismatch, worst of 30 samples (%FS) (e) | at most 1.5 | 0.488 | | | | mismatch | model, offset and ratios from block runs at tt_mm |
+| SNDR under mismatch at 63.8 kHz, 0 dBFS, worst of 30 samples (dB) (e) | at least 57 | 58.29 | | | | mismatch | model, block runs at tt_mm |
+| Weight against the sample's own w_ref under mismatch, worst of 30 samples (%) (e) | within 1 | +1.96, missed (28 of 30 hold) | | | | mismatch | model, block runs at tt_mm |
 | Averaged DC code, model against transistors (%FS) | at most 0.5 | 0.033 | 0.033 | 0.033 | 0.000 | dc | model and transistors |
 | DC code error at half scale (%FS) | at most 1.5 | 0.157 | 0.157 | 0.256 | 0.124 | dc | transistors |
 | Power, supply and DAC rails, logic not included (mW) | at most 3.0 at tt | 0.868 | 0.712 | 0.543 | 1.107 | dc | transistors |
@@ -83,13 +90,13 @@ was resized.
 | Comparator, latch and buffer path at 1 mV (ns) (a) | at most 18 | 11.1 | 16.0 | 14.7 | 8.0 | quantizer_delay | schematic |
 | Kickback charge that depends on the decision (% of a full-scale sample charge) (b) | at most 0.05 | 0.00028 | 0.00021 | 0.00031 | 0.00021 | kickback | transistors |
 | Integrator-2 swing at -3 dBFS, 186 kHz, stretch (V) | at most 0.3 | 0.184 | 0.146 | 0.132 | 0.230 | swing | transistors |
-| Replica charge time against its R C (%) | at most 3 | 1.95 | 1.75 | 1.99 | 1.50 | rc_timer | schematic |
+| Replica charge time against its R C, drawn replica (%) (d) | at most 3 | 0.92 | 0.99 | | 0.81 | rc_timer | extracted rc_timer, logic in d_cosim |
 | Crossing search against a known loop gain (% error) (a) | at most 0.1 | 0.0076 | | | | loop_crossing | none |
 | Outputs unknown after reset in Icarus | 0 | 0 | | | | logic_reset | RTL |
-| Failed checks of the logic testbench around the model | 0 | 0 of 41,427 | | | | logic_bench | RTL and model |
+| Failed checks of the logic testbench around the model | 0 | 0 of 140,751 | | | | logic_bench | RTL and model |
 | Routing violations of the logic | 0 | 0 | | | | logic_flow | OpenROAD, sky130hd |
-| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.643 (slow), 2.017 (fast) | | | | logic_flow | OpenROAD, sky130hd |
-| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.344 (slow), 0.153 (fast) | | | | logic_flow | OpenROAD, sky130hd |
+| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.657 (slow), 2.031 (fast) | | | | logic_flow | OpenROAD, sky130hd |
+| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.391 (slow), 0.177 (fast) | | | | logic_flow | OpenROAD, sky130hd |
 
 The power at the other corners is printed by the bench but judged at tt only. The drawn
 integrator alone runs on a fixed 10 uA bias, where the bias cell gives 7.6 uA at ss_cold; its
