@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import converter  # noqa: E402
 from measure.sndr import coherent_frequency, harmonics_dbc, sndr_db, spectrum  # noqa: E402
 
-# the timer's first measurement loads w about 290 samples after reset; the record starts after it
-SETTLE = 320
+# the timer's first average of 32 runs loads w about 2060 samples after reset; the record starts after it
+SETTLE = 2200
 FULL_SCALE_CODES = 0.4 * 1.07 / 0.3
 
 

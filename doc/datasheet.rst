@@ -13,10 +13,11 @@ PWM DACs and combines the two codes into::
     y[n] = k1[n-1] - w (k2[n] - k2[n-1])
 
 where w estimates 1/a1, the reciprocal of the first loop's gain. w comes from a replica of the
-first integrator's time constant (cell rc_timer): the logic counts clock periods while a string
-of 103 resistor units of Rd1's size charges three plates of C1's size from t9 to t15, and sets
-w = N / (a1nom N0) with a1nom = 1.03 x 0.98 (the loop-gain nominal less the finite-bandwidth
-loss) and N0 = 50. An input selects the plain combiner (w = 1).
+first integrator's time constant (cell rc_timer, drawn with Rd1's resistor unit and C1's plate):
+the logic counts clock periods while a string of 103 resistor units charges three plates from
+t9 to t15, with a dither string and chopped latches, and sets w = S / (A1 N0 32) from the sum S
+of 32 counts, with A1 = 0.9685 and N0 = 52.71 set at tt from the model's reference weight and
+the drawn replica's count. An input selects the plain combiner (w = 1).
 
 Operating conditions
 --------------------
@@ -49,15 +50,16 @@ vrefp, vrefn    input      DAC rails and ladder ends, 1.5 V and 0.3 V
 clk             input      24.576 MHz clock
 rst_n           input      asynchronous reset, active low, released on a rising clock edge
 plain           input      1 selects the plain combiner (w = 1)
-code0..code12   output     y, signed two's complement with eight fractional bits (-4.5 to 7.5)
+code0..code16   output     y, signed two's complement with 12 fractional bits (-4.5 to 7.5)
 valid           output     high for one clock period while code holds a new sample
-w0..w9          output     w, unsigned with eight fractional bits, for monitoring
+w0..w13         output     w, unsigned with 12 fractional bits, for monitoring
 ==============  =========  ====================================================================
 
 The first valid code comes four samples after reset release, when the modulator has left the
-overload that it holds in reset. w holds its reset value, round(256 / a1nom) = 254 (0.992),
-until the first timer run ends, 1024 clock periods after reset release plus the run itself
-(about 290 samples). The timer then runs every 1024 clock periods.
+overload that it holds in reset. w holds its reset value, 1 / A1 to 12 fractional bits
+(1.0325), until the first average of 32 timer runs ends, about 2060 samples after reset
+release. The timer runs every 256 clock periods, and each later average moves w by at most
+one step of 1/4096.
 
 Results
 -------
@@ -374,25 +376,24 @@ The offset is untrimmed.
 R C timer
 ---------
 
-The bench rc_timer (schematic) runs the cell on the ladder with its latch clock and switch
-driven through kit buffers, and compares the charge time between the taps with R C ln((vrefp -
-t9)/(vrefp - t15)) of a copy of the resistor string and plates measured in the same deck. The
-count is fixed in the logic with N0 = 50 at tt; the table's w is the logic's word in the model
-bench at the same corner, against 1/a1 from R and C alone (a1 = 2T / ((Rd1 + Ron) C1)).
+The bench rc_timer runs the timer (the drawn replica, its choppers and latches) on the ladder
+with the logic itself in d_cosim, and compares the charge time between the taps with R C
+ln((vrefp - t9)/(vrefp - t15)) of two more instances of the drawn replica measured in the same
+deck. The model bench gives the logic's w at the end of a record and w_ref, the weight that
+cancels the first-order leak of e1 in the same record.
 
-=========  ====  ==================  ==============  ========  ===================
-Corner     N     Charge time (ns)    Against R C     w         1/a1 from R and C
-=========  ====  ==================  ==============  ========  ===================
-tt         50    2034.4              +1.95 %         0.9922    1.0151
-ss_hot     65    2649.2              +1.75 %         1.2891    1.3187
-ss_cold    62    2522.8              +1.99 %         1.2305    1.2527
-ff_cold    37    1512.7              +1.50 %         0.7344    0.7622
-=========  ====  ==================  ==============  ========  ===================
+=========  ==================  ==============  ========  ========  =======
+Corner     Replica periods     Against R C     w         w_ref     Error
+=========  ==================  ==============  ========  ========  =======
+tt         52.71               +0.92 %         1.0322    1.0345    -0.22 %
+ss_hot     68.57               +0.99 %         1.3428    1.3383    +0.34 %
+ss_cold    64.94               not run         1.2720    1.2746    -0.21 %
+ff_cold    39.54               +0.81 %         0.7739    0.7760    -0.27 %
+=========  ==================  ==============  ========  ========  =======
 
-The constant part of the charge-time error, the node's own load, is part of N0. The loop's gain
-lies about 2 % below a1 from R and C because of the amplifier's finite bandwidth, which a1nom
-includes, and the extracted C1 reads about 4 % high, which the schematic replica does not
-follow.
+The replica periods come from the model's block runs (extracted replica, schematic latches),
+the charge-time error from the bench rc_timer, and w and w_ref from the model bench, all from
+``signoff sim`` runs of the same sources.
 
 Noise
 -----

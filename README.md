@@ -157,45 +157,47 @@ over steps of T/64 with one-pole amplifiers of the measured DC gain, loop bandwi
 the measured resistors and capacitors of both stages, the ladder taps and comparator trip points,
 each DAC direction's delay and edge and the driver resistances, the timer replica and an input-referred white noise sized
 from `.noise`, around the product's logic compiled by Verilator. In the model bench runs above
-it ran 58,395 to 66,140 valid codes a second on one thread with two such runs on the machine
-(5,718,432 codes at ss_hot in 98 s of wall time), after 83 to 93 s of ngspice CPU time for the
-block runs of the corner.
+it ran 62,695 to 65,631 valid codes a second on one thread with four such runs on the machine,
+after 383 to 445 s of ngspice CPU time for the block runs of the corner (the timer's own run
+with the logic in d_cosim takes most of it).
 
 The peak SNDR is the lowest over three tones (16.0, 47.9 and 63.8 kHz, on fixed bins) of the peak
-over input level: a grid from -8 to 0 dBFS on records of 65536 codes with one noise seed, then
-the mean of three seeds on records of 262144 codes at each combiner's best level, which must
-agree within 0.5 dB (they spread over 0.05 to 0.43 dB). The plain figures combine the same runs'
-codes with w = 1. Every weighted peak lies at 0 dBFS, and the plain ones at 0 to -1 dBFS. The
-weighted combiner gains 7.1 dB at ss_hot, where the plain one misses the row, and 9.9 dB at
-ff_cold.
+over input level: a grid from -8 to 0 dBFS on records of 65536 codes with one seed, then the
+mean of three seeds on records of 524,288 codes at each combiner's best level, which must agree
+within 0.5 dB. Each seed draws the noise, the sine's phase and both integrators' start state.
+The grid goes on to +3 dBFS for the curve below, and the row's peak is taken up to 0 dBFS. The
+plain figures combine the same runs' codes with w = 1.
 
-The timer counts N clock periods while the replica charges from t9 to t15 (bench rc_timer,
-schematic), and the model's logic counts the same N on the block runs' time constant:
+The replica timer (cell rc_timer, drawn, with its latches and choppers in `spice/timer.spice`)
+runs once every 256 clock periods. The logic releases the replica, switches its 33-unit dither
+string in for k = 0 to 7 periods, so that the t9 crossing steps through eight phases about T/8
+apart, chops both latches' inputs on alternate runs, and counts the periods from the t9 latch
+to the t15 latch. The sum of 32 runs loads w = S / (A1 N0 32) with 12 fractional bits, first
+about 2060 samples after reset, and later averages move w by at most one step of 1/4096. A1 =
+0.9685 and N0 = 52.71 are set at tt, where the model's reference weight is 1.0330 and the drawn
+replica counts 52.71 periods. w_ref is the weight that cancels the first-order leak of e1 in the
+same record, from the in-band cross-spectra of k1 and of the stage-2 difference with e1
+(`measure/weight.py`):
 
-| Corner | N | w (logic) | 1/a1 from Rd1 and C1 of the block runs | w against it |
+| Corner | Replica periods | w (logic) | w_ref | Error |
 |---|---|---|---|---|
-| tt | 50 | 0.9922 | 1.0151 | -2.3 % |
-| ss_hot | 65 | 1.2891 | 1.3187 | -2.2 % |
-| ss_cold | 62 | 1.2305 | 1.2527 | -1.8 % |
-| ff_cold | 37 | 0.7344 | 0.7622 | -3.6 % |
+| tt | 52.71 | 1.0322 | 1.0345 | -0.22 % |
+| ss_hot | 68.57 | 1.3428 | 1.3383 | +0.34 % |
+| ss_cold | 64.94 | 1.2720 | 1.2746 | -0.21 % |
+| ff_cold | 39.54 | 0.7739 | 0.7760 | -0.27 % |
 
-The 1/a1 column takes a1 = 2T / ((Rd1 + Ron) C1) from R and C alone. The loop's real gain is
-about 2 % lower again from the amplifier's finite bandwidth, which a1nom includes, and C1 of the
-extracted netlist reads about 4 % high (`signoff/pending`), which the schematic replica does not
-follow. Scaled to the drawn C1 and with the 2 % loss, these figures put w within 0 to 0.9 % of
-the loop's 1/a1 at the four corners (an estimate from the table, not a run).
-
-Under mismatch (bench mismatch, 30 samples at tt_mm, `--samples 30`): opamp1 offset sigma
-0.80 mV (mean -0.10 mV, worst 2.14 mV in sample 3), Rin/Rd1 sigma 0.15 % and Roff1/Rd1 0.10 %,
-comparator trip sigma 3.9 to 5.4 mV for the six latches. The model's DC error is at most
-0.621 %FS (sample 3, mean 0.223 %FS), and the stage-1 static error from the current balance
-alone at most 0.578 %FS. Each sample took 34 to 54 s of ngspice CPU time.
+Under mismatch (bench mismatch, 30 samples at tt_mm, `--samples 30`), each sample's block runs
+give its stage-1 offset and ratios, its six quantizer latches' and two timer latches' trips,
+and its replica ratio (the replica alone with the kit's mismatch on and off, within 0.17 % of
+nominal). The model's DC error is at most 0.488 %FS (sample 21), the SNDR at 63.8 kHz and
+0 dBFS at least 58.29 dB (sample 7), and w against the sample's own w_ref spreads 0.57 % sigma,
+with 2 of 30 samples outside 1 % (+1.96 % in sample 11, -1.23 % in sample 10, `signoff/pending`).
 
 ![SNDR against level](doc/sndr_level.png)
 
 ![Offset spread](doc/offsets.png)
 
-`make sim` converts a -6 dBFS sine at 51.0 kHz (17 cycles in 2048 codes, the odd bin nearest
+An earlier `make sim` (now `make sim-transistors`) converted a -6 dBFS sine at 51.0 kHz (17 cycles in 2048 codes, the odd bin nearest
 48 kHz) at tt through the whole converter on transistors (integrator1 extracted, the other
 blocks schematic, the logic in d_cosim) and through the model with its own block runs at tt, both
 from the 320th code on, after the timer's first run. The transistors give an SNDR of 51.0 dB
@@ -204,7 +206,9 @@ other runs on the machine) and the model 52.0 dB. The records hold 64 bins in 19
 figures are coarse. The whole converter's timer counted 49 (w = 0.9727) where the replica's own
 bench and the model count 50 (w = 0.9922); the cause was not traced. The model half of that run
 stopped on a renamed function and was run again on the saved transistor record
-(`benches/sine.py --model-only`). That run predates the present DAC driver, whose earlier unequal
+(`benches/sine.py --model-only`). That run predates the averaged timer, whose first
+average loads w near the 2060th code, so the transistor sine now starts its record at the
+2200th code and costs about twice the CPU time. It also predates the present DAC driver, whose earlier unequal
 delays gave the model an H2 of -69 dBc at -6 dBFS (datasheet, Model against transistors).
 
 ![Spectra at tt](doc/spectrum_tt.png)
