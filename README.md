@@ -223,12 +223,13 @@ each design failure met with its cause and fix in `doc/failures.rst`.
 ## Use
 
 ```
-make sim     # Python packages into build/venv, netlists, layouts, logic and model, then the block runs at tt and a -6 dBFS sine at 48.8 kHz through the model: codes and spectrum in build/sim/
+make sim     # Python packages into build/venv, netlists, layouts, logic and model, then the block runs at tt and a -6 dBFS sine at 48.8 kHz through the model (53.2 dB): codes and spectrum in build/sim/
 make test    # the same build, pytest, then signoff run on every configuration in signoff/
 ```
 
-On an 8-core design machine `make sim` takes about 3 minutes of wall time from a fresh clone
-(1.5 minutes once built), `make test` about 40 minutes. Neither needs more than about 2 GB of
+On an 8-core design machine `make sim` took 8 minutes 41 s of wall time once built, with a
+whole CI run beside it, most of it the block runs (the timer's with the logic in d_cosim), and
+`make test` about 40 minutes. Neither needs more than about 2 GB of
 memory (each ngspice run holds 150 to 600 MB, and make test runs up to eight at once), and
 build/ grows to about 1 GB, of which the Python packages take 220 MB. The transistor sines are
 targets of their own: `make sim-transistors` converts the same kind of sine through the whole
