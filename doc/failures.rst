@@ -423,3 +423,9 @@ Weight spread under mismatch
    the 1 % budget (+1.96 % and -1.23 %), though each sample's two timer latches are chopped
    and its replica lies within 0.17 % of nominal. The quantizer-1 threshold span correlates
    only 0.22 with the error, so the cause is not traced. Not fixed; listed as pending.
+
+Command benches that left out the timer's new cells
+   After the timer's latches moved behind choppers and inverters, make sim stopped in the
+   timer's block run with "unknown subckt" for the chopper's inverter, because the model_sine
+   and sine_second benches still listed the cells of the earlier timer, and signoff supplies
+   only the cells a command bench lists. Both now list chopper and sky130_fd_sc_hd__inv_2.
