@@ -64,7 +64,9 @@ was resized. The rows marked (d) come from `signoff sim` runs after the timer, t
 replica and its calibration (N0 = 52.71, A1 = 0.9685) landed, with the peak taken on records of
 524,288 codes whose three seeds also draw the sine's phase and the start state; the rows marked
 (e) from `signoff sim signoff/adc.toml mismatch --samples 30` on the same sources. The logic rows
-come from runs on the logic before N0 moved from 50.05 to 52.71, which changes one constant.
+come from runs on the logic before N0 moved from 50.05 to 52.71, which changes one constant;
+the clean-clone `.ci/run` of commit 2f2f3a3 then gave setup slack 0.674 and 2.031 ns and hold
+slack 0.351 and 0.155 ns. The rows marked (f) come from that CI run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -74,10 +76,10 @@ come from runs on the logic before N0 moved from 50.05 to 52.71, which changes o
 | DC code error under mismatch, worst of 30 samples (%FS) (e) | at most 1.5 | 0.488 | | | | mismatch | model, offset and ratios from block runs at tt_mm |
 | SNDR under mismatch at 63.8 kHz, 0 dBFS, worst of 30 samples (dB) (e) | at least 57 | 58.29 | | | | mismatch | model, block runs at tt_mm |
 | Weight against the sample's own w_ref under mismatch, worst of 30 samples (%) (e) | within 1 | +1.96, missed (28 of 30 hold) | | | | mismatch | model, block runs at tt_mm |
-| Averaged DC code, model against transistors (%FS) | at most 0.5 | 0.033 | 0.033 | 0.033 | 0.000 | dc | model and transistors |
-| DC code error at half scale (%FS) | at most 1.5 | 0.157 | 0.157 | 0.256 | 0.124 | dc | transistors |
-| Power, supply and DAC rails, logic not included (mW) | at most 3.0 at tt | 0.868 | 0.712 | 0.543 | 1.107 | dc | transistors |
-| Margin from integrator 2's return after reset to the first averaged sample (samples) | at least 2 | 3.50 | 8.43 | 4.49 | 6.50 | dc | transistors |
+| Averaged DC code, model against transistors (%FS) (f) | at most 0.5 | 0.034 | 0.034 | 0.033 | 0.034 | dc | model and transistors |
+| DC code error at half scale (%FS) (f) | at most 1.5 | 0.156 | 0.156 | 0.257 | 0.122 | dc | transistors |
+| Power, supply and DAC rails, each rail's magnitude, logic not included (mW) (f) | at most 3.0 at tt | 0.898 | 0.738 | 0.569 | 1.140 | dc | transistors |
+| Margin from integrator 2's return after reset to the first averaged sample (samples) (f) | at least 2 | 4.49 | 8.44 | 4.49 | 6.50 | dc | transistors |
 | Integrator-1 amplifier UGB in its loop (MHz) (a) | at least 35 | 59.6 | 46.5 | 47.4 | 75.3 | integrator1_loop | transistors |
 | Integrator-1 phase margin (deg) (a) | at least 50 | 76.3 | 80.3 | 80.8 | 73.0 | integrator1_loop | transistors |
 | Amplifier 1 DC gain (dB) (a) | at least 60 | 78.7 | 77.4 | 77.5 | 79.5 | integrator1_loop | transistors |
