@@ -387,7 +387,7 @@ Corner     Replica periods     Against R C     w         w_ref     Error
 =========  ==================  ==============  ========  ========  =======
 tt         52.71               +0.92 %         1.0322    1.0345    -0.22 %
 ss_hot     68.57               +0.99 %         1.3428    1.3383    +0.34 %
-ss_cold    64.94               not run         1.2720    1.2746    -0.21 %
+ss_cold    64.94               +0.75 %         1.2720    1.2746    -0.21 %
 ff_cold    39.54               +0.81 %         0.7739    0.7760    -0.27 %
 =========  ==================  ==============  ========  ========  =======
 

@@ -92,7 +92,7 @@ slack 0.351 and 0.155 ns. The rows marked (f) come from that CI run.
 | Comparator, latch and buffer path at 1 mV (ns) (a) | at most 18 | 11.1 | 16.0 | 14.7 | 8.0 | quantizer_delay | schematic |
 | Kickback charge that depends on the decision (% of a full-scale sample charge) (b) | at most 0.05 | 0.00028 | 0.00021 | 0.00031 | 0.00021 | kickback | transistors |
 | Integrator-2 swing at -3 dBFS, 186 kHz, stretch (V) | at most 0.3 | 0.184 | 0.146 | 0.132 | 0.230 | swing | transistors |
-| Replica charge time against its R C, drawn replica (%) (d) | at most 3 | 0.92 | 0.99 | | 0.81 | rc_timer | extracted rc_timer, logic in d_cosim |
+| Replica charge time against its R C, drawn replica (%) (d) | at most 3 | 0.92 | 0.99 | 0.75 | 0.81 | rc_timer | extracted rc_timer, logic in d_cosim |
 | Crossing search against a known loop gain (% error) (a) | at most 0.1 | 0.0076 | | | | loop_crossing | none |
 | Outputs unknown after reset in Icarus | 0 | 0 | | | | logic_reset | RTL |
 | Failed checks of the logic testbench around the model | 0 | 0 of 140,751 | | | | logic_bench | RTL and model |
