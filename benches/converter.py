@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,14 +16,41 @@ RAMP = 1e-6
 RESET_RELEASE = 1.8e-6
 # sample periods from reset release to the first valid code (RECOVERY in rtl/adc_logic.sv)
 FIRST_CODE = 4
-IMAGE = ROOT / "build/rtl/adc_logic_cosim.vvp"
-LEVELS = ("quantizer.spice", "timer.spice", "modulator.spice", "adc.spice")
-# signed output word and unsigned weight, both with twelve fractional bits
-CODE_BITS = 17
-WEIGHT_BITS = 14
 FRACTION = 4096
-CODE_NODES = tuple(f"code{bit}" for bit in range(CODE_BITS))
+WEIGHT_BITS = 14
 WEIGHT_NODES = tuple(f"w{bit}" for bit in range(WEIGHT_BITS))
+
+
+@dataclass(frozen=True)
+class Top:
+    """A converter's top level: its subcircuit, the levels it includes, its logic image, its
+    signed output word (twelve fractional bits) and the logic inputs that the bench drives."""
+    name: str
+    levels: tuple
+    image: Path
+    code_bits: int
+    controls: tuple
+    ready: bool = False
+
+    @property
+    def code_nodes(self):
+        return tuple(f"code{bit}" for bit in range(self.code_bits))
+
+    @property
+    def outputs(self):
+        return ("valid", *(("ready",) if self.ready else ()))
+
+
+ADC = Top("adc", ("quantizer.spice", "timer.spice", "modulator.spice", "adc.spice"),
+          ROOT / "build/rtl/adc_logic_cosim.vvp", 17, ("plain",))
+ADC4 = Top("adc4", ("quantizer.spice", "timer.spice", "modulator.spice", "modulator4.spice", "adc4.spice"),
+           ROOT / "build/rtl/adc4_logic_cosim.vvp", 20, ("plain", "order4"), ready=True)
+
+# the second-order names that the benches of adc read
+LEVELS = ADC.levels
+IMAGE = ADC.image
+CODE_BITS = ADC.code_bits
+CODE_NODES = ADC.code_nodes
 
 
 class RunFailed(RuntimeError):
@@ -55,19 +83,27 @@ def corner():
         raise RunFailed(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
-def deck(where, source, stop, saved=(), title="whole converter", plain=False):
+def deck(where, source, stop, saved=(), title="whole converter", plain=False, top=ADC, controls=None):
     """A deck that ramps every supply from 0 V in 1 us with all nodes at 0 V, then releases reset.
 
-    plain selects the plain combiner (w = 1) in place of the weighted one.
+    plain selects the plain combiner (w = 1) in place of the weighted one. controls gives the
+    source of any other logic input of the top level by name (order4, for instance); an input
+    not given is held at 0 V.
     """
     vdd, vcm, vrefp, vrefn = where["vdd"], where["vcm"], where["vrefp"], where["vrefn"]
-    read_out = ["v(valid)", *(f"v({node})" for node in CODE_NODES + WEIGHT_NODES)]
+    read_out = [*(f"v({node})" for node in top.outputs), *(f"v({node})" for node in top.code_nodes + WEIGHT_NODES)]
     ramp = lambda level: f"pwl(0 0 {RAMP:g} {level:g})"
+    sources = {name: "0" for name in top.controls}
+    sources["plain"] = ramp(vdd) if plain else "0"
+    sources.update(controls or {})
+    unknown = set(sources) - set(top.controls)
+    if unknown:
+        raise ValueError(f"{top.name} has no logic input {', '.join(sorted(unknown))}")
     lines = [
         title,
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
-        *(f'.include "{ROOT / "spice" / level}"' for level in LEVELS),
+        *(f'.include "{ROOT / "spice" / level}"' for level in top.levels),
         '.model logic d_cosim(simulation="ivlng" sim_args=["./logic.vvp"] delay=100p)',
         # ngspice drops trtol to 1 when xspice devices are present, which only shortens the steps
         # between the logic's edges, and those are breakpoints anyway. klu gave the same codes as
@@ -93,11 +129,11 @@ def deck(where, source, stop, saved=(), title="whole converter", plain=False):
         f"vreset resetsource 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {vdd:g})",
         "rreset resetsource rst_n 1k",
         "",
-        "* combiner select",
-        f"vplain plainsource 0 {ramp(vdd) if plain else 0}",
-        "rplain plainsource plain 1k",
+        "* logic inputs",
+        *(f"v{name} {name}source 0 {sources[name]}\nr{name} {name}source {name} 1k" for name in top.controls),
         "",
-        f"xadc vdd 0 vin vcm vrefp vrefn clk rst_n plain {' '.join(CODE_NODES)} valid {' '.join(WEIGHT_NODES)} adc",
+        f"xadc vdd 0 vin vcm vrefp vrefn clk rst_n {' '.join(top.controls)} {' '.join(top.code_nodes)} "
+        f"{' '.join(top.outputs)} {' '.join(WEIGHT_NODES)} {top.name}",
         "",
         ".control",
         "set num_threads=1",
@@ -123,15 +159,15 @@ def file_name(vector):
 PROBLEMS = r"(?i)^\s*error|fatal|singular matrix|timestep too small|aborted"
 
 
-def simulate(folder, text, minutes=20, logic=True, problems=PROBLEMS):
+def simulate(folder, text, minutes=20, logic=True, problems=PROBLEMS, image=IMAGE):
     """Run ngspice on the deck in its own folder; any error, or a log line matching problems, fails the run."""
     folder.mkdir(parents=True, exist_ok=True)
     if logic:
-        if not IMAGE.is_file():
-            raise RunFailed(f"{IMAGE} is missing; run make first")
+        if not image.is_file():
+            raise RunFailed(f"{image} is missing; run make first")
         link = folder / "logic.vvp"
         link.unlink(missing_ok=True)
-        link.symlink_to(IMAGE)
+        link.symlink_to(image)
     (folder / "deck.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
@@ -175,37 +211,45 @@ def table(path, names):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
-def codes(folder, vdd, weight=False):
+def codes(folder, vdd, weight=False, top=ADC, ready=False):
     """The output codes y in code units, in order, each read in the middle of its valid pulse.
 
-    With weight, the weight word w in the same units comes third, read at the same times.
+    With weight, the weight word w in the same units comes third, read at the same times; with
+    ready, the level of weight_ready at the same times comes last.
     """
-    data = table(folder / "codes.txt", ["valid", *CODE_NODES, *WEIGHT_NODES])
+    data = table(folder / "codes.txt", [*top.outputs, *top.code_nodes, *WEIGHT_NODES])
     time, valid = data["time"], data["valid"] > vdd / 2
     rising = np.flatnonzero(~valid[:-1] & valid[1:]) + 1
     falling = np.flatnonzero(valid[:-1] & ~valid[1:]) + 1
     falling = falling[falling > rising[0]] if len(rising) else falling
-
-    def word(nodes, middle):
-        levels = [np.interp(middle, time, data[node]) for node in nodes]
-        if any(abs(level - vdd / 2) < 0.3 * vdd for level in levels):
-            raise RunFailed(f"a code or weight bit is undefined at {middle:.4e} s in {folder}")
-        return sum(int(level > vdd / 2) << index for index, level in enumerate(levels))
-
-    result, weights = [], []
-    for start, end in zip(rising, falling):
-        middle = (time[start] + time[end]) / 2
-        value = word(CODE_NODES, middle)
-        result.append((value - (1 << CODE_BITS) if value >> (CODE_BITS - 1) else value) / FRACTION)
-        weights.append(word(WEIGHT_NODES, middle) / FRACTION)
-    if not result:
+    pulses = min(len(rising), len(falling))
+    if not pulses:
         raise RunFailed(f"no valid code in {folder}")
+    middles = (time[rising[:pulses]] + time[falling[:pulses]]) / 2
+
+    # every node is read at all the middles in one pass
+    def word(nodes):
+        levels = np.array([np.interp(middles, time, data[node]) for node in nodes])
+        undefined = np.abs(levels - vdd / 2) < 0.3 * vdd
+        if undefined.any():
+            where = middles[np.flatnonzero(undefined.any(axis=0))[0]]
+            raise RunFailed(f"a code or weight bit is undefined at {where:.4e} s in {folder}")
+        bits = (levels > vdd / 2).astype(np.int64)
+        return (bits << np.arange(len(nodes), dtype=np.int64)[:, None]).sum(axis=0)
+
+    values = word(top.code_nodes)
+    values = np.where(values >> (top.code_bits - 1), values - (1 << top.code_bits), values)
+    result = values / FRACTION
     # a lost or doubled clock edge in the co-simulation shows as a code period other than T
-    periods = np.diff(time[rising[:len(result)]])
+    periods = np.diff(time[rising[:pulses]])
     if len(periods) and np.max(np.abs(periods - PERIOD)) > 1e-9:
         raise RunFailed(f"codes arrive {periods.min():.4e} to {periods.max():.4e} s apart in {folder}, not once a period")
-    found = np.array(result), time[rising[:len(result)]]
-    return (*found, np.array(weights)) if weight else found
+    found = [result, time[rising[:pulses]]]
+    if weight:
+        found.append(word(WEIGHT_NODES) / FRACTION)
+    if ready:
+        found.append(np.interp(middles, time, data["ready"]) > vdd / 2)
+    return tuple(found)
 
 
 def recovery(time, values, centre, half_width, start):
