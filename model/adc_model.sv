@@ -1,10 +1,18 @@
 `timescale 1ns / 1fs
 
-module adc_model (
+module adc_model #(
+    // 1: pair A alone, the second-order modulator; 2: pair A and pair B
+    parameter int PAIRS = 1
+) (
     input  logic       sample_clk,
     input  logic       pwm1,
     input  logic       pwm1_n,
     input  logic       pwm2,
+    input  logic       pwm2_n,
+    input  logic       pwm3,
+    input  logic       pwm3_n,
+    input  logic       pwm4,
+    input  logic       pair_b_off,
     input  logic       timer_discharge,
     input  logic       timer_clock,
     input  logic       timer_dither,
@@ -12,9 +20,12 @@ module adc_model (
     output logic       clk,
     output logic [2:0] q1,
     output logic [2:0] q2,
+    output logic [2:0] q3,
+    output logic [2:0] q4,
     output logic       timer_low,
     output logic       timer_high,
-    output real        readout1
+    output real        readout1,
+    output real        readout2
 );
 
     localparam real SAMPLE_RATE = 6.144e6;
@@ -36,6 +47,12 @@ module adc_model (
         "timer_tau", "timer_trip_low", "timer_trip_high", "timer_delay", "timer_dither_gain", "timer_noise",
         "noise_density"
     };
+    string names_b [$] = '{
+        "r3_v2", "r3_dac2c", "r3_v1", "r3_dac1c", "r3_vin", "rd3", "roff3", "c3", "gain3", "ugb3", "offset3",
+        "r4_v3", "r4_dac3c", "r4_v2", "r4_dac2c", "r4_v1", "r4_dac1c", "r4_vin", "rd4", "roff4", "c4", "gain4", "ugb4", "offset4",
+        "out_b_low", "out_b_high",
+        "q3_trip_low", "q3_trip_mid", "q3_trip_high", "q4_trip_low", "q4_trip_mid", "q4_trip_high"
+    };
     real value [string];
 
     // copies for the step loop and the sampled blocks
@@ -43,6 +60,7 @@ module adc_model (
     real delay_high, delay_low, edge_high, edge_low;
     real ron_high, ron_low, timer_tau;
     real q1_low, q1_middle, q1_high, q2_low, q2_middle, q2_high;
+    real q3_low, q3_middle, q3_high, q4_low, q4_middle, q4_high, out_b_low, out_b_high;
     real timer_low_tap, timer_high_tap, timer_low_trip, timer_high_trip, dither_gain, latch_noise;
     real quantizer_wait, timer_wait;
     real start1, start2, start_phase;
@@ -111,6 +129,7 @@ module adc_model (
         words_t listed = names;
         // $fgets into a string reads nothing under Verilator, so read into a packed buffer
         logic [8 * 1024 - 1:0] buffer;
+        if (PAIRS == 2) foreach (names_b[index]) listed.push_back(names_b[index]);
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cannot open the parameter file %s", path);
         while ($fgets(buffer, file) > 0) begin
@@ -198,16 +217,22 @@ module adc_model (
         return radius * $cos(angle);
     endfunction
 
-    // two integrators, four states: output and capacitor voltage (output less virtual ground) of each
-    localparam int STATES = 4;
+    // each integrator has two states: its output and its capacitor voltage (output less virtual ground)
+    localparam int STATES = 4 * PAIRS;
     localparam int SOURCE = 0, DAC1 = 1, DAC1C = 2, DAC2 = 3, ONE = 4;
-    localparam int INPUTS = 5;
+    // pair B: the DAC1c driver feeds integrators 3 and 4 as well, the DAC2c driver both of them
+    localparam int DAC1C_3 = 5, DAC1C_4 = 6, DAC2C_3 = 7, DAC2C_4 = 8, DAC3 = 9, DAC3C = 10, DAC4 = 11;
+    localparam int INPUTS = PAIRS == 2 ? 12 : 5;
     localparam int ORDER = STATES + INPUTS;
-    localparam int PORT_STATES = 8;
+    localparam int DRIVERS = PAIRS == 2 ? 7 : 3;
+    localparam int PORT_STATES = 1 << DRIVERS;
 
-    typedef real state_t [STATES];
-    typedef real drive_t [INPUTS];
-    typedef real square_t [ORDER][ORDER];
+    // Arrays take pair B's size whatever PAIRS is, so that its branches elaborate; the loops
+    // run over STATES, INPUTS and ORDER alone.
+    localparam int STATES_B = 8, INPUTS_B = 12, ORDER_B = STATES_B + INPUTS_B;
+    typedef real state_t [STATES_B];
+    typedef real drive_t [INPUTS_B];
+    typedef real square_t [ORDER_B][ORDER_B];
 
     state_t state;
     real transition [PORT_STATES][STATES][STATES];
@@ -218,8 +243,41 @@ module adc_model (
         return 1.0 / (resistor + (high ? ron_high : ron_low));
     endfunction
 
+    // driver and resistor of each DAC input; the other inputs have none
+    int  input_driver [INPUTS_B];
+    real input_resistor [INPUTS_B];
+    // conductance of each input with its driver at vrefn (0) and at vrefp (1)
+    real input_g [INPUTS_B][2];
+
+    function automatic void connect(int column, int driver, string resistor);
+        input_driver[column] = driver;
+        input_resistor[column] = value[resistor];
+        input_g[column][0] = port_conductance(value[resistor], 1'b0);
+        input_g[column][1] = port_conductance(value[resistor], 1'b1);
+    endfunction
+
+    function automatic void connect_inputs();
+        for (int column = 0; column < INPUTS; column++) input_driver[column] = -1;
+        connect(DAC1, 0, "rd1");
+        connect(DAC1C, 1, "rb2");
+        connect(DAC2, 2, "rd2");
+        if (PAIRS == 2) begin
+            connect(DAC1C_3, 1, "r3_dac1c");
+            connect(DAC1C_4, 1, "r4_dac1c");
+            connect(DAC2C_3, 3, "r3_dac2c");
+            connect(DAC2C_4, 3, "r4_dac2c");
+            connect(DAC3, 4, "rd3");
+            connect(DAC3C, 5, "r4_dac3c");
+            connect(DAC4, 6, "rd4");
+        end
+    endfunction
+
+    function automatic real input_conductance(int column, int ports);
+        return port_conductance(input_resistor[column], ports[input_driver[column]]);
+    endfunction
+
     // The DAC inputs are the port currents into a virtual ground held at 0 V, mean v g over the
-    // step, so the conductance term -g vg stays in the matrix. ports holds each port's rail.
+    // step, so the conductance term -g vg stays in the matrix. ports holds each driver's rail.
     function automatic state_t slope(state_t x, drive_t drive, int ports);
         state_t rate;
         real one = drive[ONE];
@@ -228,17 +286,27 @@ module adc_model (
         real g_source = 1.0 / value["source_ohm"];
         real g_in1 = 1.0 / value["rin1"];
         real g_x2 = 1.0 / value["rx2"];
-        real g_dac1 = port_conductance(value["rd1"], ports[0]);
-        real g_dac1c = port_conductance(value["rb2"], ports[1]);
-        real g_dac2 = port_conductance(value["rd2"], ports[2]);
+        real g_dac1 = input_conductance(DAC1, ports);
+        real g_dac1c = input_conductance(DAC1C, ports);
+        real g_dac2 = input_conductance(DAC2, ports);
         real tau1 = value["gain1"] / (2.0 * PI * value["ugb1"]);
         real tau2 = value["gain2"] / (2.0 * PI * value["ugb2"]);
         real vcm = value["vcm"] * one;
         real vrefn = value["vrefn"] * one;
         real node, into1, into2;
+        real ground3, ground4, g_x3, g_x4, tau3, tau4, into3, into4;
 
-        // vin node shared by rin1, rx2 and the source
-        node = (g_source * drive[SOURCE] + g_in1 * ground1 + g_x2 * ground2) / (g_source + g_in1 + g_x2);
+        // vin node shared by rin1, rx2 and the source, and by pair B's input resistors
+        if (PAIRS == 1)
+            node = (g_source * drive[SOURCE] + g_in1 * ground1 + g_x2 * ground2) / (g_source + g_in1 + g_x2);
+        else begin
+            ground3 = x[4] - x[5];
+            ground4 = x[6] - x[7];
+            g_x3 = 1.0 / value["r3_vin"];
+            g_x4 = 1.0 / value["r4_vin"];
+            node = (g_source * drive[SOURCE] + g_in1 * ground1 + g_x2 * ground2
+                    + g_x3 * ground3 + g_x4 * ground4) / (g_source + g_in1 + g_x2 + g_x3 + g_x4);
+        end
 
         // currents into each virtual ground
         into1 = g_in1 * (node - ground1) + drive[DAC1] - g_dac1 * ground1 + (vrefn - ground1) / value["roff1"];
@@ -251,6 +319,27 @@ module adc_model (
         rate[1] = -into1 / value["c1"];
         rate[2] = (value["gain2"] * (vcm + value["offset2"] * one - ground2) - (x[2] - vcm)) / tau2;
         rate[3] = -into2 / value["c2"];
+
+        if (PAIRS == 2) begin
+            tau3 = value["gain3"] / (2.0 * PI * value["ugb3"]);
+            tau4 = value["gain4"] / (2.0 * PI * value["ugb4"]);
+            into3 = (x[2] - ground3) / value["r3_v2"] + (x[0] - ground3) / value["r3_v1"] + (node - ground3) / value["r3_vin"]
+                  + drive[DAC2C_3] - input_conductance(DAC2C_3, ports) * ground3
+                  + drive[DAC1C_3] - input_conductance(DAC1C_3, ports) * ground3
+                  + drive[DAC3] - input_conductance(DAC3, ports) * ground3
+                  + (vrefn - ground3) / value["roff3"];
+            into4 = (x[4] - ground4) / value["r4_v3"] + (x[2] - ground4) / value["r4_v2"]
+                  + (x[0] - ground4) / value["r4_v1"] + (node - ground4) / value["r4_vin"]
+                  + drive[DAC3C] - input_conductance(DAC3C, ports) * ground4
+                  + drive[DAC2C_4] - input_conductance(DAC2C_4, ports) * ground4
+                  + drive[DAC1C_4] - input_conductance(DAC1C_4, ports) * ground4
+                  + drive[DAC4] - input_conductance(DAC4, ports) * ground4
+                  + (vrefn - ground4) / value["roff4"];
+            rate[4] = (value["gain3"] * (vcm + value["offset3"] * one - ground3) - (x[4] - vcm)) / tau3;
+            rate[5] = -into3 / value["c3"];
+            rate[6] = (value["gain4"] * (vcm + value["offset4"] * one - ground4) - (x[6] - vcm)) / tau4;
+            rate[7] = -into4 / value["c4"];
+        end
         return rate;
     endfunction
 
@@ -327,26 +416,21 @@ module adc_model (
         end
     endfunction
 
-    // DAC ports: a linear edge centred one delay after the pwm edge, each direction with its
+    // DAC drivers: a linear edge centred one delay after the pwm edge, each direction with its
     // own delay and duration, driver resistance switching at mid-swing
     typedef struct {
-        real resistor;
         real from_level, to_level;
-        real from_conductance, to_conductance;
         bit  from_high, to_high;
         real middle, duration;
     } port_t;
 
-    port_t port [3];
+    port_t port [7];
 
-    function automatic void set_port(int index, real resistor, bit high);
-        port[index].resistor = resistor;
+    function automatic void set_port(int index, bit high);
         port[index].to_high = high;
         port[index].to_level = high ? vrefp : vrefn;
-        port[index].to_conductance = port_conductance(resistor, high);
         port[index].from_high = port[index].to_high;
         port[index].from_level = port[index].to_level;
-        port[index].from_conductance = port[index].to_conductance;
         port[index].middle = -1.0;
         port[index].duration = 0.0;
     endfunction
@@ -355,10 +439,8 @@ module adc_model (
         if (high == port[index].to_high) return;
         port[index].from_high = port[index].to_high;
         port[index].from_level = port[index].to_level;
-        port[index].from_conductance = port[index].to_conductance;
         port[index].to_high = high;
         port[index].to_level = high ? vrefp : vrefn;
-        port[index].to_conductance = port_conductance(port[index].resistor, high);
         port[index].middle = time_now + (high ? delay_high : delay_low);
         port[index].duration = high ? edge_high : edge_low;
     endfunction
@@ -371,7 +453,7 @@ module adc_model (
         return time_point - middle;
     endfunction
 
-    // ports go by index, since a port_t argument is copied at every call
+    // drivers go by index, since a port_t argument is copied at every call
     function automatic real level_area(int index, real first, real last);
         return port[index].from_level * (last - first)
              + (port[index].to_level - port[index].from_level)
@@ -379,12 +461,13 @@ module adc_model (
                 - ramp_area(port[index].middle, port[index].duration, first));
     endfunction
 
-    // mean of v g over the step, so the ramp's charge is exact
-    function automatic real port_current(int index, real first, real last);
+    // mean of v g over the step for one resistor on a driver, so the ramp's charge is exact
+    function automatic real port_current(int column, real first, real last);
+        int  index = input_driver[column];
         real middle = port[index].middle;
         real split = middle < first ? first : middle > last ? last : middle;
-        return (port[index].from_conductance * level_area(index, first, split)
-              + port[index].to_conductance * level_area(index, split, last)) / (last - first);
+        return (input_g[column][port[index].from_high] * level_area(index, first, split)
+              + input_g[column][port[index].to_high] * level_area(index, split, last)) / (last - first);
     endfunction
 
     function automatic bit port_high(int index, real time_point);
@@ -409,9 +492,9 @@ module adc_model (
         return real'(step_index) * STEP;
     endfunction
 
-    function automatic real clip(real voltage);
-        if (voltage < out_low) return out_low;
-        if (voltage > out_high) return out_high;
+    function automatic real clip(real voltage, real low, real high);
+        if (voltage < low) return low;
+        if (voltage > high) return high;
         return voltage;
     endfunction
 
@@ -421,24 +504,34 @@ module adc_model (
         real last = first + STEP;
         drive_t drive;
         state_t next;
-        int ports;
+        int ports = 0;
 
         drive[SOURCE] = source_mean();
-        drive[DAC1] = port_current(0, first, last);
-        drive[DAC1C] = port_current(1, first, last);
-        drive[DAC2] = port_current(2, first, last);
         drive[ONE] = 1.0;
-        ports = {29'd0, port_high(2, last), port_high(1, last), port_high(0, last)};
+        for (int column = 0; column < INPUTS; column++)
+            if (input_driver[column] >= 0) drive[column] = port_current(column, first, last);
+        for (int index = 0; index < DRIVERS; index++) ports |= int'(port_high(index, last)) << index;
 
         for (int row = 0; row < STATES; row++) begin
             next[row] = 0.0;
             for (int column = 0; column < STATES; column++) next[row] += transition[ports][row][column] * state[column];
-            // five inputs, one more than --unroll-count unrolls
+            // more inputs than --unroll-count unrolls
             /*verilator unroll_full*/
             for (int column = 0; column < INPUTS; column++) next[row] += response[ports][row][column] * drive[column];
         end
-        next[0] = clip(next[0]);
-        next[2] = clip(next[2]);
+        next[0] = clip(next[0], out_low, out_high);
+        next[2] = clip(next[2], out_low, out_high);
+        if (PAIRS == 2) begin
+            next[4] = clip(next[4], out_b_low, out_b_high);
+            next[6] = clip(next[6], out_b_low, out_b_high);
+            // parked: both capacitors shorted, both outputs at vcm
+            if (pair_b_off) begin
+                next[4] = vcm;
+                next[5] = 0.0;
+                next[6] = vcm;
+                next[7] = 0.0;
+            end
+        end
         state = next;
         step_index++;
     endfunction
@@ -496,17 +589,39 @@ module adc_model (
             $fatal(1, "timer_tau must be positive, timer_dither_gain and timer_noise not negative");
         quantizer_wait = value["quantizer_delay"] / NANOSECOND;
         timer_wait = value["timer_delay"] / NANOSECOND;
+        if (PAIRS == 2) begin
+            q3_low = value["t11"] + value["q3_trip_low"];
+            q3_middle = value["t12"] + value["q3_trip_mid"];
+            q3_high = value["t13"] + value["q3_trip_high"];
+            q4_low = value["t11"] + value["q4_trip_low"];
+            q4_middle = value["t12"] + value["q4_trip_mid"];
+            q4_high = value["t13"] + value["q4_trip_high"];
+            out_b_low = value["out_b_low"];
+            out_b_high = value["out_b_high"];
+        end
+        connect_inputs();
         discretise();
 
-        set_port(0, value["rd1"], 1'b1);
-        set_port(1, value["rb2"], 1'b0);
-        set_port(2, value["rd2"], 1'b1);
+        // the true drivers idle at vrefp, the complementary ones at vrefn
+        set_port(0, 1'b1);
+        set_port(1, 1'b0);
+        set_port(2, 1'b1);
+        set_port(3, 1'b0);
+        set_port(4, 1'b1);
+        set_port(5, 1'b0);
+        set_port(6, 1'b1);
         // integrator outputs may start off vcm, with the virtual grounds at vcm
         start1 = plusarg_number("start1", 0.0, 0);
         start2 = plusarg_number("start2", 0.0, 0);
-        state = '{vcm + start1, start1, vcm + start2, start2};
+        for (int row = 0; row < STATES; row++) state[row] = row % 2 == 1 ? 0.0 : vcm;
+        state[0] += start1;
+        state[1] += start1;
+        state[2] += start2;
+        state[3] += start2;
         q1 = 3'b000;
         q2 = 3'b000;
+        q3 = 3'b000;
+        q4 = 3'b000;
         timer_low = 1'b0;
         timer_high = 1'b0;
         clk = 1'b0;
@@ -516,6 +631,11 @@ module adc_model (
             drive_port(0, !pwm1, now());
             drive_port(1, !pwm1_n, now());
             drive_port(2, !pwm2, now());
+            // pair B's drivers follow their pwm inputs whether pair B is there or not
+            drive_port(3, !pwm2_n, now());
+            drive_port(4, !pwm3, now());
+            drive_port(5, !pwm3_n, now());
+            drive_port(6, !pwm4, now());
             repeat (STEPS_PER_EDGE) advance();
             clk = !clk;
         end
@@ -529,8 +649,13 @@ module adc_model (
     // stage-1 output in code units, unquantised, for the reference weight
     always @(posedge sample_clk) begin
         readout1 <= 1.5 + (q1_middle - state[0]) / ((q1_high - q1_low) / 2.0);
+        readout2 <= 1.5 + (q2_middle - state[2]) / ((q2_high - q2_low) / 2.0);
         q1 <= #(quantizer_wait) thermometer(state[0], q1_low, q1_middle, q1_high);
         q2 <= #(quantizer_wait) thermometer(state[2], q2_low, q2_middle, q2_high);
+        if (PAIRS == 2) begin
+            q3 <= #(quantizer_wait) thermometer(state[4], q3_low, q3_middle, q3_high);
+            q4 <= #(quantizer_wait) thermometer(state[6], q4_low, q4_middle, q4_high);
+        end
     end
 
     // rc_timer replica, charging from vrefn toward vrefp once the switch opens

@@ -15,7 +15,13 @@ module model_top;
     logic signed [16:0] code;
     logic               code_valid;
     logic [13:0]        weight;
-    real                readout1;
+    real                readout1, readout2;
+
+    // pair B is not present in the second-order converter
+    logic               pwm2_n, pwm3, pwm3_n, pwm4, pair_b_off;
+    logic [2:0]         q3, q4;
+
+    initial {pwm2_n, pwm3, pwm3_n, pwm4, pair_b_off} = 5'b00001;
 
     adc_model analog (.*);
     adc_logic logic_core (.*);
