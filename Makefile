@@ -14,7 +14,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test sim sim-transistors sim-second coefficients combiner datasheet-plots
+.PHONY: all netlists test sim sim-transistors sim-second coefficients combiner fourth-order datasheet-plots
 all: netlists $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
@@ -64,6 +64,9 @@ coefficients: $(VENV)/installed
 
 combiner: $(VENV)/installed
 	$(PYTHON) model/weighted.py --out doc/combiner.rst
+
+fourth-order: $(VENV)/installed
+	$(PYTHON) model/fourth.py --out doc/fourth_order.rst
 
 # doc/sndr_level.png and doc/offsets.png from the folders of the last signoff run of adc
 datasheet-plots: $(VENV)/installed

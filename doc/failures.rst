@@ -429,3 +429,19 @@ Command benches that left out the timer's new cells
    timer's block run with "unknown subckt" for the chopper's inverter, because the model_sine
    and sine_second benches still listed the cells of the earlier timer, and signoff supplies
    only the cells a command bench lists. Both now list chopper and sky130_fd_sc_hd__inv_2.
+
+Fourth-order mode
+-----------------
+
+Inter-pair weight that leaves e2 at the R C extremes
+   On the exact period map, a constant inter-pair weight c = K w^2 left the e2 leak 1 dB below the
+   fourth-order floor at R C x 1.31 and 7 dB above it at x 0.74. Integrator 3 integrates the mean
+   of v2, which holds half of stage 2's step, a term in (1/(R C))^2 that its resistors cannot
+   follow. The inter-pair path now carries 1 + (B w - 1)(1 - z^-1), which puts the leak 17 to
+   22 dB below the floor (model/fourth.py).
+
+Cubic term of k1 in integrator 3
+   v1(t) is linear in time, v2(t) quadratic, so integrator 3 sees k1/8 + k1^3/384 of each DAC1
+   pulse and not a linear function of k1. No resistor removes the cubic part (about 0.015 code at
+   integrator 3's input), which cost 6 dB at 63.8 kHz in order 4. The combiner now subtracts a
+   four-entry table on k1 through (1 - z^-1)^2, scaled by w.

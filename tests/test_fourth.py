@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from model import combiner4, continuous, fourth
+
+UNIT = combiner4.Constants(a1_nominal=combiner4.ONE, ratio2=combiner4.ONE, ratio3=combiner4.ONE,
+                           inter_pair=combiner4.ONE, slope=combiner4.ONE)
+
+
+def unit_cascade():
+    """Four first-order loops at unit gains, each taking the previous loop's error."""
+    transition = np.eye(4) - np.eye(4, k=-1)
+    tables = {}
+    for dac, (index, _) in continuous.DACS.items():
+        tables[dac] = np.zeros((4, 4))
+    for index, dac in enumerate(("dac1", "dac2", "dac3", "dac4")):
+        tables[dac][:, index] = -continuous.CODES
+        if index < 3:
+            tables[dac][:, index + 1] = continuous.CODES
+    return continuous.PeriodMap(transition, np.array([1.0, 0, 0, 0]), np.array([0.0, 1.5, 1.5, 1.5]), tables)
+
+
+@pytest.fixture(scope="module")
+def unit_record():
+    x = fourth.sine([-1.0], 7, 512, count=512)
+    x = np.round(x * 4096) / 4096
+    codes, states = fourth.simulate(unit_cascade(), x)
+    return x[0], codes, states
+
+
+def identity_error(record, constants=UNIT):
+    x, codes, states = record
+    y = combiner4.combine(codes, combiner4.ONE, constants)[0] / combiner4.ONE
+    e4 = codes[3, 0] - states[3, 0]
+    expected = x[:-4] - (e4[4:] - 4 * e4[3:-1] + 6 * e4[2:-2] - 4 * e4[1:-3] + e4[:-4])
+    return np.abs(y[4:] - expected)[8:].max()
+
+
+def test_unit_cascade_gives_the_input_and_fourth_order_e4(unit_record):
+    assert identity_error(unit_record) < 1e-9
+    assert np.ptp(unit_record[1][3]) >= 1
+
+
+def test_a_reversed_pair_b_weight_breaks_the_identity(unit_record):
+    reversed_sign = lambda weight, constants: combiner4.coefficients(weight, constants).__class__(
+        **{**combiner4.coefficients(weight, constants).__dict__, "pair_b": -combiner4.ONE})
+    x, codes, states = unit_record
+    y = combiner4.combine(codes, combiner4.ONE, UNIT, rule=reversed_sign)[0] / combiner4.ONE
+    e4 = codes[3, 0] - states[3, 0]
+    expected = x[:-4] - (e4[4:] - 4 * e4[3:-1] + 6 * e4[2:-2] - 4 * e4[1:-3] + e4[:-4])
+    assert np.abs(y[4:] - expected)[8:].max() > 0.5
+
+
+@pytest.mark.parametrize("garble", ["range", "fraction", "shape"])
+def test_garbled_codes_are_refused(unit_record, garble):
+    codes = unit_record[1].astype(float)
+    if garble == "range":
+        codes[2, 0, 10] = 4
+    elif garble == "fraction":
+        codes[1, 0, 3] = 1.5
+    else:
+        codes = codes[:3]
+    with pytest.raises(ValueError):
+        combiner4.combine(codes, combiner4.ONE, UNIT)
+
+
+def test_weight_word_outside_its_range_is_refused():
+    with pytest.raises(ValueError):
+        combiner4.coefficients(0)
+
+
+def test_coefficients_at_unit_weight():
+    c = combiner4.coefficients(combiner4.ONE, UNIT)
+    assert (c.a1, c.a2, c.residue, c.gain, c.feedback, c.pair_b, c.inter_pair, c.beta) == (4096, 4096, 0, 4096, 0, 4096, 4096, 0)
+
+
+def test_filter_follows_h_prime_at_ss_hot():
+    weight = 1.3383
+    constants = combiner4.Constants()
+    c = combiner4.coefficients(combiner4.word(weight), constants)
+    a1, a2 = 1 / weight, 1.21 / weight
+    residue = (constants.a1_nominal / combiner4.ONE - a1) / 2
+    assert c.gain / combiner4.ONE == pytest.approx(1 / (a2 * (1 - residue)), abs=2e-3)
+    assert c.feedback / combiner4.ONE == pytest.approx((1 - a1 - residue) / (1 - residue), abs=2e-3)
+    assert c.inter_pair / combiner4.ONE == pytest.approx(weight ** 2 / 1.21, abs=2e-3)
+
+
+def test_period_map_of_pair_a_holds_its_gains():
+    parameters = fourth.read_parameters(fourth.PARAMETERS)
+    period = continuous.period_map(continuous.pair_a(parameters))
+    assert fourth.reference_weight(period) == pytest.approx(continuous.W_REF["tt"], rel=1e-9)
+    assert -period.linear()[0][1, 1] * continuous.W_REF["tt"] == pytest.approx(1.21, rel=1e-9)
+
+
+def test_integrator3_adder_leaves_e2_alone_at_tt():
+    network = fourth.design()
+    period = continuous.period_map(network)
+    slope, _, rest = period.linear()
+    a3 = -slope[2, 2]
+    assert period.transition[2, 1] == pytest.approx(-a3, rel=1e-9)
+    assert abs(period.transition[2, 0]) < 1e-9 and abs(slope[0, 2]) < 1e-9 and abs(period.input[2]) < 1e-9
+    assert 0.005 < np.abs(rest[0][:, 2]).max() < 0.03
+
+
+def test_a_negative_resistor_is_refused():
+    network = continuous.pair_a(fourth.read_parameters(fourth.PARAMETERS))
+    network.resistors[(0, "vin")] = -1.0
+    with pytest.raises(ValueError):
+        continuous.period_map(network)
