@@ -87,6 +87,29 @@ def stage2_figures(folder):
     return figures
 
 
+# pair B's ports: the model's parameter for the resistor, the probed node and its sense source
+PAIR_B_PORTS = {
+    3: (("r3_v2", "v2", "v2"), ("r3_v1", "v1", "v1"), ("r3_vin", "vin", "vin"), ("r3_dac2c", "dac2c3s", "dac2c"),
+        ("r3_dac1c", "dac1c3s", "dac1c"), ("rd3", "dac3s", "dac3"), ("roff3", "vrefn3s", "roff")),
+    4: (("r4_v3", "v3", "v3"), ("r4_v2", "v2", "v2"), ("r4_v1", "v1", "v1"), ("r4_vin", "vin", "vin"),
+        ("r4_dac3c", "dac3c4s", "dac3c"), ("r4_dac2c", "dac2c4s", "dac2c"), ("r4_dac1c", "dac1c4s", "dac1c"),
+        ("rd4", "dac4s", "dac4"), ("roff4", "vrefn4s", "roff")),
+}
+
+
+def pair_b_figures(folder, stage):
+    ports = PAIR_B_PORTS[stage]
+    names = [node for _, node, _ in ports] + ["ground", "vcm"] + [f"i{sense}" for _, _, sense in ports]
+    rest = decks.operating_point(folder / "rest.txt", names)
+    step = decks.operating_point(folder / "step.txt", names)
+    change = {name: step[name] - rest[name] for name in names}
+    figures = {f"offset{stage}": blocks.offset(rest["ground"], rest["vcm"])}
+    for parameter, node, sense in ports:
+        figures[parameter] = blocks.port_resistance(change[node], change["ground"], change[f"i{sense}"])
+    figures.update(loop_figures(folder, stage, len(ports)))
+    return figures
+
+
 def loop_figures(folder, stage, ports):
     loop = converter.table(folder / "loop.txt", ["gdb"])
     rows = decks.read_rows(folder / "input.txt")
@@ -256,6 +279,49 @@ def printed(path, names):
         except ValueError:
             raise converter.RunFailed(f"{path}: {name} = {found[0]} is not a number") from None
     return values
+
+
+NAMES_B = (
+    "r3_v2", "r3_dac2c", "r3_v1", "r3_dac1c", "r3_vin", "rd3", "roff3", "c3", "gain3", "ugb3", "offset3",
+    "r4_v3", "r4_dac3c", "r4_v2", "r4_dac2c", "r4_v1", "r4_dac1c", "r4_vin", "rd4", "roff4", "c4", "gain4", "ugb4", "offset4",
+    "out_b_low", "out_b_high",
+    "q3_trip_low", "q3_trip_mid", "q3_trip_high", "q4_trip_low", "q4_trip_mid", "q4_trip_high",
+)
+
+
+def pair_b_parameters(where, pair_a, timing=None):
+    """Pair B's parameters of the model at the corner, from block runs of integrators 3 and 4.
+
+    Quantizers 3 and 4 are quantizer 2's cell on quantizer 2's taps with the same loads, so they
+    take its trips, which the latch runs of pair A measure.
+    """
+    folder = where["folder"] / "blocks"
+    timing = {} if timing is None else timing
+    values = {"out_b_low": -np.inf, "out_b_high": np.inf}
+    for stage in (3, 4):
+        name = f"stage{stage}"
+        timing[name] = converter.simulate(folder / name, decks.assemble(name, where), minutes=10, logic=False, problems=PROBLEMS)
+        figures = pair_b_figures(folder / name, stage)
+        # one pair of limits serves both amplifiers in the model, so the narrower of the two
+        values["out_b_low"] = max(values["out_b_low"], figures.pop("out_low"))
+        values["out_b_high"] = min(values["out_b_high"], figures.pop("out_high"))
+        values.update(figures)
+    return finish_pair_b(values, pair_a)
+
+
+def finish_pair_b(values, pair_a):
+    values = dict(values)
+    for side in ("low", "mid", "high"):
+        for quantizer in ("q3", "q4"):
+            values[f"{quantizer}_trip_{side}"] = pair_a[f"q2_trip_{side}"]
+    missing = [name for name in NAMES_B if name not in values]
+    extra = [name for name in values if name not in NAMES_B]
+    if missing or extra:
+        raise converter.RunFailed(f"pair B's block runs left out {missing} and added {extra}")
+    bad = [name for name in NAMES_B if not np.isfinite(values[name])]
+    if bad:
+        raise converter.RunFailed(f"pair B's block runs gave no finite value for {bad}")
+    return {name: float(values[name]) for name in NAMES_B}
 
 
 def parameters(where, timing=None, dynamic=None):

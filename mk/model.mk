@@ -8,7 +8,7 @@ VERILATOR_MODEL := verilator --binary --timing --sched-zero-delay -O2 --unroll-c
 
 .PHONY: model logic-bench
 all: model
-model: build/model/model build/model/logic_bench
+model: build/model/model build/model/model4 build/model/logic_bench
 
 # Verilator 5.032 rejects --sched-zero-delay; 5.046 builds the model
 VERILATOR_CHECK := verilator --version | awk '{ split($$2, v, "."); if (v[1] < 5 || (v[1] == 5 && v[2] < 46)) { \
@@ -19,6 +19,13 @@ build/model/model: $(MODEL_SOURCES)
 	@mkdir -p $(@D)
 	$(VERILATOR_MODEL) --top-module model_top -Mdir $(@D)/model_top -o ../model $^ > $(@D)/model.log 2>&1 \
 		|| { tail -20 $(@D)/model.log; exit 1; }
+
+# the fourth-order converter: the same model with pair B, around adc4's logic
+build/model/model4: model/adc_model.sv model/model4_top.sv $(MODEL_RTL)
+	@$(VERILATOR_CHECK)
+	@mkdir -p $(@D)
+	$(VERILATOR_MODEL) --top-module model4_top -Mdir $(@D)/model4_top -o ../model4 $^ > $(@D)/model4.log 2>&1 \
+		|| { tail -20 $(@D)/model4.log; exit 1; }
 
 build/model/logic_bench: model/logic_bench.sv $(MODEL_SOURCES)
 	@$(VERILATOR_CHECK)

@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 BINARY = ROOT / "build/model/model"
+BINARY4 = ROOT / "build/model/model4"
 OUTPUT = "codes.txt"
 PARAMETERS = "model.params"
 FRACTION = 4096
@@ -19,7 +20,7 @@ class ModelFailed(RuntimeError):
 
 
 # resistors, capacitors, gains, bandwidths and the replica's time constant
-POSITIVE = re.compile(r"^(r[a-z]+\d|c\d|gain\d|ugb\d|source_ohm|vdd|timer_tau|dac_ron_\w+)$")
+POSITIVE = re.compile(r"^(r[a-z]+\d|r\d_[a-z0-9]+|c\d|gain\d|ugb\d|source_ohm|vdd|timer_tau|dac_ron_\w+)$")
 NON_NEGATIVE = re.compile(r"(_delay|_edge|noise_density)(_\w+)?$")
 ORDERED = (("vrefn", "vrefp"), ("out_low", "out_high"))
 
@@ -86,8 +87,15 @@ def source_arguments(dc, amplitude, cycles, count):
     return [f"+amplitude={amplitude:.17g}", f"+cycles={int(cycles)}", f"+count={int(count)}"]
 
 
-def read_codes(path, wanted):
-    """y and weight in code units, k1, k2 and the unquantised stage-1 output u1, one row per valid code."""
+COLUMNS = ("y", "weight", "k1", "k2", "u1")
+COLUMNS4 = ("y", "weight", "k1", "k2", "k3", "k4", "u1", "u2", "ready")
+# the columns that hold a number rather than an integer
+READ_OUTS = ("u1", "u2")
+
+
+def read_codes(path, wanted, columns=COLUMNS):
+    """One array for each column, one row per valid code: y and weight in code units, the codes k,
+    the unquantised outputs u and weight_ready where the top level writes them."""
     path = Path(path)
     if not path.is_file():
         raise ModelFailed(f"{path} was not written")
@@ -97,32 +105,32 @@ def read_codes(path, wanted):
             continue
         words = line.split()
         try:
-            if len(words) != 5:
+            if len(words) != len(columns):
                 raise ValueError
-            values = [int(word) for word in words[:4]] + [float(words[4])]
+            values = [float(word) if name in READ_OUTS else int(word) for name, word in zip(columns, words)]
         except ValueError:
-            raise ModelFailed(f"{path}:{number}: '{line.strip()}' is not four integers and a number") from None
+            raise ModelFailed(f"{path}:{number}: '{line.strip()}' does not hold {' '.join(columns)}") from None
         rows.append(values)
     if len(rows) < wanted:
         raise ModelFailed(f"{path} holds {len(rows)} codes, {wanted} wanted")
     table = np.array(rows[:wanted], dtype=float)
-    return {
-        "y": table[:, 0] / FRACTION,
-        "weight": table[:, 1] / FRACTION,
-        "k1": table[:, 2],
-        "k2": table[:, 3],
-        "u1": table[:, 4],
-    }
+    found = {name: table[:, index] for index, name in enumerate(columns)}
+    found["y"] = found["y"] / FRACTION
+    found["weight"] = found["weight"] / FRACTION
+    return found
 
 
 def run(folder, parameters, codes, dc=None, amplitude=None, cycles=None, count=None,
-        seed=1, plain=False, phase=0.0, start=(0.0, 0.0), binary=BINARY, minutes=10):
+        seed=1, plain=False, phase=0.0, start=(0.0, 0.0), binary=BINARY, minutes=10, order4=None):
     """Run the model in folder on a parameter dict and return its first codes.
 
     dc is the source's level above vcm in volts; a sine has amplitude in volts peak, cycles
     in count samples and its phase in radians at the model's start. start holds both integrator
     outputs' offsets from vcm at reset. The record starts at the first valid code after reset.
+    order4, 0 or 1, runs the fourth-order converter (build/model/model4) in that order.
     """
+    if order4 is not None and binary == BINARY:
+        binary = BINARY4
     binary = Path(binary)
     if not binary.is_file():
         raise ModelFailed(f"{binary} is missing; run make model first")
@@ -144,6 +152,7 @@ def run(folder, parameters, codes, dc=None, amplitude=None, cycles=None, count=N
         f"+phase={float(phase):.17g}",
         f"+start1={float(start[0]):.17g}",
         f"+start2={float(start[1]):.17g}",
+        *([f"+order4={int(bool(order4))}"] if order4 is not None else []),
     ]
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
@@ -153,7 +162,7 @@ def run(folder, parameters, codes, dc=None, amplitude=None, cycles=None, count=N
     if done.returncode:
         lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
         raise ModelFailed(f"the model failed in {folder}: {lines[0] if lines else 'exit ' + str(done.returncode)}")
-    return read_codes(folder / OUTPUT, codes)
+    return read_codes(folder / OUTPUT, codes, COLUMNS if order4 is None else COLUMNS4)
 
 
 def amplitude_volts(dbfs, full_scale=0.4):

@@ -1,0 +1,147 @@
+stage-3 loop gain, resistors, offset and capacitor
+.include $ROOT/spice/quantizer.spice
+
+* supply and references with their source resistance
+vsupply vdd 0 {vdd}
+vrefp_source refp 0 {vrefp}
+rrefp refp vrefp 10
+vrefn_source refn 0 {vrefn}
+rrefn refn vrefn 10
+vcm_source cm 0 {vcm}
+rcm cm vcm 10
+
+xbias vdd 0 ib1 ib2 bias
+vpd pd 0 0
+xbiasb vdd 0 pd ib3 ib4 bias_b
+
+* input through the nominal source
+vsignal signal 0 {vcm} ac 0
+vstep source signal 0
+rsource source vin 1000
+
+* dac drivers at rest
+vdrive drive 0 0
+xdac1 vdd 0 vrefp vrefn drive dac1 dac_driver
+xdac1c vdd 0 vrefp vrefn drive dac1c dac_driver
+xdac2 vdd 0 vrefp vrefn drive dac2 dac_driver
+xdac2c vdd 0 vrefp vrefn drive dac2c dac_driver
+xdac3 vdd 0 vrefp vrefn drive dac3 dac_driver
+xdac3c vdd 0 vrefp vrefn drive dac3c dac_driver
+xdac4 vdd 0 vrefp vrefn drive dac4 dac_driver
+
+* pair A drives v1 and v2
+xint1 vdd 0 vin dac1s vcm vrefn1s v1 ib1 integrator1
+xint2 vdd 0 v1 vin dac1cs dac2s vcm vrefn2s v2 ib2 integrator2
+
+* integrator 3 under test, each port through a sense source; integrator 4 loads v3
+xint3 vdd 0 v2p v1p vinp dac2c3p dac1c3p dac3p vcm vrefn3p 0 v3 ib3 integrator3
+vsense_v2 v2 v2p 0
+vsense_v1 v1 v1p 0
+vsense_vin vin vinp 0
+vsense_dac2c dac2c3s dac2c3p 0
+vsense_dac1c dac1c3s dac1c3p 0
+vsense_dac3 dac3s dac3p 0
+vsense_roff vrefn3s vrefn3p 0
+xint4 vdd 0 v3 v2 v1 vin dac3c4s dac2c4s dac1c4s dac4s vcm vrefn4s 0 v4 ib4 integrator4
+iout 0 v3 dc 0 ac 1
+iport 0 dac3s dc 0 ac 0
+
+* all four quantizers, clock held in reset
+vclock clock 0 0
+xladder vrefp vrefn 0 t9 t11 t12 t13 t15 ladder
+xquant1 vdd 0 clock v1 t9 t12 t15 k1lo k1mid k1hi quantizer
+xquant2 vdd 0 clock v2 t11 t12 t13 k2lo k2mid k2hi quantizer
+xquant3 vdd 0 clock v3 t11 t12 t13 k3lo k3mid k3hi quantizer
+xquant4 vdd 0 clock v4 t11 t12 t13 k4lo k4mid k4hi quantizer
+
+* dc servo as in the stage-1 deck: pair A's loops closed, the stage under test open far below 1 Hz
+lsv1 v1 dac1s 1k
+csv1 dac1 dac1s 1
+lsv2 v1 vrefn1s 1k
+csv2 vrefn vrefn1s 1
+lsv3 v2 dac1cs 1k
+csv3 dac1c dac1cs 1
+lsv4 v2 dac2s 1k
+csv4 dac2 dac2s 1
+lsv5 v2 vrefn2s 1k
+csv5 vrefn vrefn2s 1
+lsv6 v3 dac2c3s 1e12
+csv6 dac2c dac2c3s 1
+lsv7 v3 dac1c3s 1e12
+csv7 dac1c dac1c3s 1
+lsv8 v3 dac3s 1e12
+csv8 dac3 dac3s 1
+lsv9 v3 vrefn3s 1e12
+csv9 vrefn vrefn3s 1
+lsv10 v4 dac3c4s 1k
+csv10 dac3c dac3c4s 1
+lsv11 v4 dac2c4s 1k
+csv11 dac2c dac2c4s 1
+lsv12 v4 dac1c4s 1k
+csv12 dac1c dac1c4s 1
+lsv13 v4 dac4s 1k
+csv13 dac4 dac4s 1
+lsv14 v4 vrefn4s 1k
+csv14 vrefn vrefn4s 1
+.options noopiter gminsteps=0 abstol=1e-15
+
+.control
+set num_threads=1
+set wr_vecnames
+op
+wrdata rest.txt v(v2) v(v1) v(vin) v(dac2c3s) v(dac1c3s) v(dac3s) v(vrefn3s) v(xint3.vg) v(vcm) i(vsense_v2) i(vsense_v1) i(vsense_vin) i(vsense_dac2c) i(vsense_dac1c) i(vsense_dac3) i(vsense_roff)
+alter vstep dc = 0.1
+op
+wrdata step.txt v(v2) v(v1) v(vin) v(dac2c3s) v(dac1c3s) v(dac3s) v(vrefn3s) v(xint3.vg) v(vcm) i(vsense_v2) i(vsense_v1) i(vsense_vin) i(vsense_dac2c) i(vsense_dac1c) i(vsense_dac3) i(vsense_roff)
+alter vstep dc = 0
+set wr_singlescale
+
+* loop gain from two shunt injections
+ac dec 40 1 1g
+set runa = $curplot
+let oa = v(v3)
+let ga = v(xint3.vg)
+let na = v(dac3s)
+alter @iout[acmag] = 0
+alter @iport[acmag] = 1
+ac dec 40 1 1g
+let oa = {$runa}.oa
+let ga = {$runa}.ga
+let na = {$runa}.na
+let oc = v(v3)
+let gc = v(xint3.vg)
+let nc = v(dac3s)
+source $ROOT/benches/return_ratio.ngs
+wrdata loop.txt gdb
+
+* gain at 1 Hz from the input
+alter @iport[acmag] = 0
+alter @vsignal[acmag] = 1
+ac dec 1 1 1k
+wrdata input.txt v(v3) v(xint3.vg) i(vsense_v2) i(vsense_v1) i(vsense_vin) i(vsense_dac2c) i(vsense_dac1c) i(vsense_dac3) i(vsense_roff)
+
+* the capacitor at 1 kHz, with the servo softened as in the stage-2 deck
+alter csv6 1m
+alter csv7 1m
+alter csv8 1m
+alter csv9 1m
+alter csv10 1m
+alter csv11 1m
+alter csv12 1m
+alter csv13 1m
+alter csv14 1m
+alter lsv6 1e6
+alter lsv7 1e6
+alter lsv8 1e6
+alter lsv9 1e6
+ac lin 1 1k 1k
+wrdata capacitor.txt v(v3) v(xint3.vg) i(vsense_v2) i(vsense_v1) i(vsense_vin) i(vsense_dac2c) i(vsense_dac1c) i(vsense_dac3) i(vsense_roff)
+
+* both ends of the output range, three points each
+dc vsense_v2 -1.5 -1.3 0.1
+wrdata low.txt v(v3)
+dc vsense_v2 1.3 1.5 0.1
+wrdata high.txt v(v3)
+rusage all
+.endc
+.end
