@@ -1,5 +1,6 @@
-"""swing bench: a -3 dBFS sine near 190 kHz through the whole converter, swing of both integrators."""
+"""swing bench: a -3 dBFS sine near 190 kHz through the whole converter, swing of its integrators."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -18,6 +19,8 @@ SINE_START = converter.RESET_RELEASE + 0.5e-6
 WINDOW_START = converter.RESET_RELEASE + 3.5e-6
 WINDOW_STOP = WINDOW_START + 2 / FREQUENCY
 TRACES = {"v1": "v(xadc.xmod.v1)", "v2": "v(xadc.xmod.v2)"}
+# adc4 in order 4: pair B's integrators
+TRACES4 = {"v3": "v(xadc.xmod4.v3)", "v4": "v(xadc.xmod4.v4)"}
 
 
 def peak_to_peak(folder, vector):
@@ -30,13 +33,19 @@ def peak_to_peak(folder, vector):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", choices=("adc", "adc4"), default="adc")
+    args = parser.parse_args()
+    top, traces = (converter.ADC, TRACES) if args.top == "adc" else (converter.ADC4, TRACES4)
     where = converter.corner()
     source = f"sin({where['vcm']:g} {AMPLITUDE:g} {FREQUENCY:g} {SINE_START:g} 0)"
     folder = where["folder"] / "swing"
-    text = converter.deck(where, source, WINDOW_STOP + 50e-9, saved=tuple(TRACES.values()),
-                          title="whole converter at -3 dbfs near 190 khz")
-    cpu = converter.simulate(folder, text, minutes=40)
-    for name, vector in TRACES.items():
+    controls = {"order4": f"pwl(0 0 {converter.RAMP:g} {where['vdd']:g})"} if args.top == "adc4" else None
+    text = converter.deck(where, source, WINDOW_STOP + 50e-9, saved=tuple(traces.values()),
+                          title=f"{'whole converter' if top is converter.ADC else top.name} at -3 dbfs near 190 khz", top=top,
+                          controls=controls)
+    cpu = converter.simulate(folder, text, minutes=60, image=top.image)
+    for name, vector in traces.items():
         print(f"{name}_pp_v = {peak_to_peak(folder, vector):.4f}")
     print(f"cpu_s = {cpu:.1f}")
 
