@@ -1,4 +1,5 @@
-RTL_SOURCES := rtl/adc_logic.sv rtl/rc_timer_control.sv
+SHARED_RTL := rtl/sample_clock.sv rtl/thermometer.sv rtl/pwm_encoder.sv rtl/combiner2.sv rtl/rc_timer_control.sv
+RTL_SOURCES := rtl/adc_logic.sv $(SHARED_RTL)
 
 .PHONY: rtl rtl-test logic-cosim
 all: rtl
