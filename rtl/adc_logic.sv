@@ -64,6 +64,9 @@ module adc_logic #(
     );
 
     // stage-2 weight from the replica time constant
+    // weight_ready stays inside, so that the port list matches the signed-off macro
+    logic weight_ready;
+
     rc_timer_control #(.A1(A1), .N0(N0)) timer (
         .clk             (clk),
         .reset_n         (reset_sync),
@@ -73,7 +76,8 @@ module adc_logic #(
         .timer_clock     (timer_clock),
         .timer_dither    (timer_dither),
         .timer_chop      (timer_chop),
-        .weight          (weight)
+        .weight          (weight),
+        .weight_ready    (weight_ready)
     );
 
     combiner2 combiner (

@@ -27,6 +27,7 @@ module adc_logic_tb;
     localparam int DISCHARGE = 32;
     localparam int RUNS = 32;
     localparam int LATCH_DELAY = 5000;
+    localparam int SYNC_DELAY = 2;          // edges through the latch synchroniser
     localparam int MEASUREMENTS = 3 * RUNS;
     localparam int UNMEASURED = 2 * RUNS + 5;
     localparam longint LOW_AFTER = 300000;
@@ -226,7 +227,7 @@ module adc_logic_tb;
     endfunction
 
     function automatic int low_edge(input int run);
-        return open_edge(run) + decisions_before(LOW_AFTER) + 1;
+        return open_edge(run) + decisions_before(LOW_AFTER) + SYNC_DELAY + 1;
     endfunction
 
     function automatic int expected_count(input int run);

@@ -12,7 +12,8 @@ module rc_timer_control #(
     output logic        timer_clock,
     output logic        timer_dither,
     output logic        timer_chop,
-    output logic [13:0] weight
+    output logic [13:0] weight,
+    output logic        weight_ready
 );
 
     // w = S / (A1 N0 RUNS), S the sum of RUNS counts, w held to 12 fractional bits
@@ -42,12 +43,23 @@ module rc_timer_control #(
 
     assign timer_chop = run_index[0];
 
+    // latch outputs through two flops each, blanked while the switch is closed
+    // The latches hold their last decision, or a power-up state, until the run clocks them,
+    // so the flops carry the undecided level through the discharge and the first two edges of
+    // a run. Their delay is the same on both latches and cancels in the count.
+    logic [1:0] low_sync, high_sync;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)             {low_sync, high_sync} <= 4'b0000;
+        else if (timer_discharge) {low_sync, high_sync} <= {4{timer_chop}};
+        else                      {low_sync, high_sync} <= {low_sync[0], timer_low, high_sync[0], timer_high};
+
     // a chopped latch decides high until the ramp passes its tap
     logic low_now, high_now;
-    assign low_now  = timer_low ^ timer_chop;
-    assign high_now = timer_high ^ timer_chop;
+    assign low_now  = low_sync[1] ^ timer_chop;
+    assign high_now = high_sync[1] ^ timer_chop;
 
-    logic        run, low_seen, measured, spoiled, loaded;
+    logic        run, low_seen, measured, spoiled;
     logic [7:0]  count, count_next;
     logic [12:0] sum;
     logic [36:0] product;
@@ -68,7 +80,7 @@ module rc_timer_control #(
             low_seen        <= 1'b0;
             measured        <= 1'b0;
             spoiled         <= 1'b0;
-            loaded          <= 1'b0;
+            weight_ready    <= 1'b0;
             count           <= 8'd0;
             sum             <= 13'd0;
             weight          <= WEIGHT_RESET;
@@ -86,8 +98,8 @@ module rc_timer_control #(
                 // The first average loads w; later ones move it one step of 1/4096 at most, so
                 // that latch noise between averages never mixes out-of-band noise into the band.
                 if (!spoiled && measured) begin
-                    loaded <= 1'b1;
-                    if (!loaded)             weight <= target;
+                    weight_ready <= 1'b1;
+                    if (!weight_ready)        weight <= target;
                     else if (target > weight) weight <= weight + 14'd1;
                     else if (target < weight) weight <= weight - 14'd1;
                 end
