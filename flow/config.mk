@@ -5,7 +5,7 @@ export DESIGN_NAME = adc_logic
 export DESIGN_NICKNAME = adc_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(addprefix $(RTL_DIR)/,adc_logic.sv sample_clock.sv thermometer.sv pwm_encoder.sv combiner2.sv \
+export VERILOG_FILES = $(addprefix $(RTL_DIR)/,adc_logic.sv pair_a_logic.sv sample_clock.sv thermometer.sv pwm_encoder.sv combiner2.sv \
 	rc_timer_control.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang

@@ -297,10 +297,10 @@ module adc_logic_tb;
         for (int run = 0; run < MEASUREMENTS; run++) begin
             if (last_edge() == finish_edge(run) - 1) begin
                 if (expected_count(run) == 0)
-                    failures += check(dut.timer.measured === 1'b0, $sformatf("run %0d measured without timer_high", run));
+                    failures += check(dut.pair_a.timer.measured === 1'b0, $sformatf("run %0d measured without timer_high", run));
                 else
-                    failures += check(dut.timer.count_next === 8'(expected_count(run)),
-                                      $sformatf("count %0d in run %0d, expected %0d", dut.timer.count_next, run, expected_count(run)));
+                    failures += check(dut.pair_a.timer.count_next === 8'(expected_count(run)),
+                                      $sformatf("count %0d in run %0d, expected %0d", dut.pair_a.timer.count_next, run, expected_count(run)));
             end
         end
     end
