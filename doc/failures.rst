@@ -234,6 +234,19 @@ Unpacked array parameters in Icarus
    Icarus 13 stops with "sorry: unpacked array parameters are not supported yet". The timer
    times of each run in the testbench are functions.
 
+Order-4 path started before its coefficients
+   After reset in order 4, pair B runs from the second sample while the divider gives the
+   coefficients of the reset weight only from sample 22, so the path's first samples ran on a
+   cleared coefficient set and its state parted from the reference's. The path now stays
+   cleared until the coefficients of the weight are in force, and code_valid counts the
+   path's samples from there.
+
+Icarus crash on a return inside a nested loop
+   Icarus 13 ended with a segmentation fault at the first call of a testbench function that
+   returned from inside a for loop holding a block-local variable. The function now sets a
+   flag and returns once after the loop. Icarus also rejects queues of unpacked arrays,
+   structs and ``inside``, so the recorded codes are a queue of packed words.
+
 Slack lines out of order in OpenSTA
    A ``puts -nonewline`` ahead of ``report_worst_slack`` does not come out in order in sta, so
    prefixed slack lines never appeared. flow/report.py reads OpenSTA's own "worst slack max"

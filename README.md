@@ -251,7 +251,7 @@ with KLayout's module, found from `$PYTHON_EXE` or /opt/eda/bin/python. `.ci/run
 Other targets: `make layout` draws integrator1, strongarm and rc_timer into `build/layout/`,
 `make layout-image` renders their pictures in `doc/`, `make model` builds the model and the
 logic testbench in Verilator, `make logic-bench` runs that testbench, `make rtl-test` the Icarus
-testbench, `make logic-cosim` the logic through d_cosim in ngspice against its expected edges
+testbench, `make rtl4-test` the Icarus testbench of adc4's logic (`doc/adc4_logic.rst`), `make logic-cosim` the logic through d_cosim in ngspice against its expected edges
 and codes, `make logic-flow` the OpenROAD flow of the logic with its timing at both corners,
 `make coefficients` and `make combiner` write `doc/coefficients.rst` and `doc/combiner.rst`
 (design calculations on the discrete-time cascade), `make datasheet-plots` draws
@@ -291,7 +291,7 @@ Planted faults, each a patch applied to a copy of the project:
 | xschem | leaf cells: opamp, opamp1, integrator1, integrator2, strongarm, ladder, dac_driver, bias, rc_timer |
 | layout | Magic scripts of integrator1 and strongarm, the device rows and wiring procedures they share (`draw.tcl`), and the KLayout renderer of their pictures |
 | spice | levels above the cells: quantizer, modulator, converter (logic through d_cosim) |
-| rtl | conversion logic with the timer control in SystemVerilog, its Icarus testbench and the d_cosim wrapper |
+| rtl | conversion logic of adc and adc4 in SystemVerilog from shared modules (pair A's loops, timer control, combiners), their Icarus testbenches and d_cosim wrappers |
 | model | real-number model of the modulator and its logic testbench (Verilator), their runner, the discrete-time cascade and the choice of a1, a2 and the combiner |
 | benches | ngspice decks, the crossing search, the block runs of the model with their decks in benches/blocks, and the command benches |
 | measure | sinc2-weighted average, FFT SNDR, block-parameter extraction, stage-1 static error, comparator trip points, datasheet plots |
