@@ -27,6 +27,7 @@ module adc_logic_tb;
     localparam int DISCHARGE = 32;
     localparam int RUNS = 32;
     localparam int LATCH_DELAY = 5000;
+    localparam int SYNC_DELAY = 2;          // edges through the latch synchroniser
     localparam int MEASUREMENTS = 3 * RUNS;
     localparam int UNMEASURED = 2 * RUNS + 5;
     localparam longint LOW_AFTER = 300000;
@@ -226,7 +227,7 @@ module adc_logic_tb;
     endfunction
 
     function automatic int low_edge(input int run);
-        return open_edge(run) + decisions_before(LOW_AFTER) + 1;
+        return open_edge(run) + decisions_before(LOW_AFTER) + SYNC_DELAY + 1;
     endfunction
 
     function automatic int expected_count(input int run);
@@ -296,10 +297,10 @@ module adc_logic_tb;
         for (int run = 0; run < MEASUREMENTS; run++) begin
             if (last_edge() == finish_edge(run) - 1) begin
                 if (expected_count(run) == 0)
-                    failures += check(dut.timer.measured === 1'b0, $sformatf("run %0d measured without timer_high", run));
+                    failures += check(dut.pair_a.timer.measured === 1'b0, $sformatf("run %0d measured without timer_high", run));
                 else
-                    failures += check(dut.timer.count_next === 8'(expected_count(run)),
-                                      $sformatf("count %0d in run %0d, expected %0d", dut.timer.count_next, run, expected_count(run)));
+                    failures += check(dut.pair_a.timer.count_next === 8'(expected_count(run)),
+                                      $sformatf("count %0d in run %0d, expected %0d", dut.pair_a.timer.count_next, run, expected_count(run)));
             end
         end
     end
