@@ -13,15 +13,16 @@ from benches import blocks, converter  # noqa: E402
 from benches.sndr_peak import AGREEMENT_DB, CYCLES, SETTLE, SEEDS, START_SPAN  # noqa: E402
 from measure.sndr import sndr_db  # noqa: E402
 from model import run as model  # noqa: E402
-from model.combiner4 import combine  # noqa: E402
+from model.combiner4 import DESIGN, combine  # noqa: E402
 
 COUNT = 65536
 AMPLITUDES_DBFS = (-6.0, -4.0, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0)
 # the seeds' records are twice the grid's, since the fourth-order floor spreads more between seeds
 LONG = 2
-# the combiner's state forgets the samples before the record within a few samples; the codes
-# are held to the reference from here on
-CHECK_FROM = 64
+# The combiner's state forgets the samples before the record within a few samples, and the logic
+# takes about 22 samples to bring in the coefficients of a new weight, so the codes are held to
+# the reference wherever the weight has stood for this many samples.
+CHECK_AFTER = 64
 
 
 def checked(codes, folder):
@@ -33,12 +34,21 @@ def checked(codes, folder):
     if np.any(np.abs(np.diff(words[SETTLE:])) > 1):
         raise converter.RunFailed(f"the weight steps by more than 1/{model.FRACTION} within a record in {folder}")
     ks = np.array([codes[f"k{stage}"] for stage in (1, 2, 3, 4)], dtype=np.int64)[:, None, :]
-    expected = combine(ks, words)[0] / model.FRACTION
-    start = SETTLE + CHECK_FROM
-    if np.any(expected[start:] != codes["y"][start:]):
-        first = start + int(np.flatnonzero(expected[start:] != codes["y"][start:])[0])
+    # the logic loads the order-4 word one sample after the order-2 one, so each code closes the
+    # sample before the one whose k1 to k4 and weight share its line
+    expected = np.concatenate([[np.nan], combine(ks, words, DESIGN)[0][:-1] / model.FRACTION])
+    changes = np.flatnonzero(np.diff(words)) + 1
+    settled = np.ones(len(words), dtype=bool)
+    settled[:SETTLE + CHECK_AFTER] = False
+    for change in changes:
+        settled[change:change + CHECK_AFTER + 1] = False
+    differ = settled & (expected != codes["y"])
+    if np.any(differ):
+        first = int(np.flatnonzero(differ)[0])
         raise converter.RunFailed(f"the logic's code {codes['y'][first]} differs from the reference's {expected[first]} "
                                   f"at code {first} in {folder}")
+    if np.count_nonzero(settled) < (len(words) - SETTLE) // 2:
+        raise converter.RunFailed(f"fewer than half the codes of the record in {folder} could be held to the reference")
     return codes["y"][SETTLE:], codes["weight"][SETTLE:]
 
 

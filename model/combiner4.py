@@ -14,6 +14,8 @@ import numpy as np
 FRACTION = 12
 ONE = 1 << FRACTION
 WORD = 20
+# the logic holds the weight word at this floor, so that no quotient of its divider overflows
+WEIGHT_LOW = 1024
 
 
 @dataclass(frozen=True)
@@ -26,6 +28,10 @@ class Constants:
     inter_pair: int = 3385       # K = 1/1.21, c = K w^2
     slope: int = 4098            # B, inter-pair filter 1 + (B w - 1)(1 - z^-1)
     cubic: tuple = (0, 0, 0, 0)  # table on k1 for the cubic part of v2(t)
+
+
+# the constants that the logic is built with (rtl/combiner4.sv), from the period map at tt
+DESIGN = Constants(a1_nominal=4226, ratio2=4956, ratio3=4096, inter_pair=3385, slope=4091, cubic=(-43, 37, 56, -49))
 
 
 def word(value):
@@ -49,6 +55,7 @@ def saturated(value, bits=WORD):
 
 @dataclass(frozen=True)
 class Coefficients:
+    weight: int
     a1: int
     a2: int
     residue: int
@@ -64,6 +71,7 @@ def coefficients(weight, constants=Constants()):
     weight = int(weight)
     if not 0 < weight < 4 * ONE:
         raise ValueError(f"weight word {weight} is outside (0, 4)")
+    weight = max(weight, WEIGHT_LOW)
     a1 = divided(ONE * ONE, weight)
     a2 = divided(constants.ratio2 * ONE, weight)
     residue = (constants.a1_nominal - a1) >> 1
@@ -73,7 +81,7 @@ def coefficients(weight, constants=Constants()):
     pair_b = divided(weight * ONE, constants.ratio3)
     inter_pair = rounded(constants.inter_pair * weight * weight, 2 * FRACTION)
     beta = rounded(constants.slope * weight) - ONE
-    return Coefficients(a1, a2, residue, gain, feedback, pair_b, inter_pair, beta)
+    return Coefficients(weight, a1, a2, residue, gain, feedback, pair_b, inter_pair, beta)
 
 
 def check_codes(codes):
@@ -134,7 +142,7 @@ def combine(codes, weights, constants=Constants(), rule=coefficients, fraction=F
         cubic = 0
         if n >= 4:
             cubic = table[k1[:, n - 2]] - 2 * table[k1[:, n - 3]] + table[k1[:, n - 4]]
-        total = y12[2] + rounded(c.inter_pair * filtered) - rounded(w * cubic)
+        total = y12[2] + rounded(c.inter_pair * filtered) - rounded(c.weight * cubic)
         if fraction < FRACTION:
             total = rounded(total, FRACTION - fraction) << (FRACTION - fraction)
             state = rounded(state, FRACTION - fraction) << (FRACTION - fraction)

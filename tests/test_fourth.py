@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -107,3 +110,12 @@ def test_a_negative_resistor_is_refused():
     network.resistors[(0, "vin")] = -1.0
     with pytest.raises(ValueError):
         continuous.period_map(network)
+
+
+def test_the_logic_is_built_with_the_reference_constants():
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "combiner4.sv").read_text()
+    found = {name: int(value) for name, value in re.findall(r"parameter int (\w+) = (-?\d+)", text)}
+    design = combiner4.DESIGN
+    assert (found["A1_NOMINAL"], found["RHO2"], found["RHO3"], found["INTER_PAIR"], found["SLOPE"]) == \
+        (design.a1_nominal, design.ratio2, design.ratio3, design.inter_pair, design.slope)
+    assert tuple(found[f"CUBIC{index}"] for index in range(4)) == design.cubic

@@ -7,7 +7,6 @@ saturation.
 """
 
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,79 +14,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from model import combiner4  # noqa: E402
 from model.cascade import quantize, sine  # noqa: E402
-
-FRACTION = 12
-ONE = 1 << FRACTION
-WORD = 20
-WEIGHT_LOW = 1024
+from model.combiner4 import DESIGN, ONE  # noqa: E402
 
 
-@dataclass(frozen=True)
-class Constants:
-    a1_nominal: int = 4226
-    rho2: int = 4956
-    rho3: int = 4096
-    inter_pair: int = 3385
-    slope: int = 4091
-    cubic: tuple = (-43, 37, 56, -49)
-    delay: int = 2
-
-
-def rnd(value, shift=FRACTION):
-    return (value + (1 << (shift - 1))) >> shift
-
-
-def div(numerator, denominator):
-    return (2 * numerator + denominator) // (2 * denominator)
-
-
-def sat(value):
-    return max(-(1 << (WORD - 1)), min((1 << (WORD - 1)) - 1, value))
-
-
-def coefficients(weight, constants):
-    """Words of H', the pair-B weight, c and beta for one weight word, as the logic forms them."""
-    weight = max(weight, WEIGHT_LOW)
-    a1 = div(ONE * ONE, weight)
-    a2 = div(constants.rho2 * ONE, weight)
-    residue = (constants.a1_nominal - a1) >> 1
-    gain = div(ONE ** 3, a2 * (ONE - residue))
-    base = ONE - a1 - residue
-    feedback = div(abs(base) * ONE, ONE - residue) * (1 if base >= 0 else -1)
-    return {
-        "weight": weight,
-        "a2_term": ONE - a2,
-        "gain": gain,
-        "feedback": feedback,
-        "pair_b": div(weight * ONE, constants.rho3),
-        "inter_pair": rnd(constants.inter_pair * weight * weight, 2 * FRACTION),
-        "beta": rnd(constants.slope * weight) - ONE,
-    }
-
-
-def combine(k1, k2, k3, k4, weight, constants=Constants()):
+def combine(k1, k2, k3, k4, weight, constants=DESIGN):
     """Order-4 words Y[n] of one record that starts from a cleared state; Y[0] is 0."""
-    c = coefficients(weight, constants)
-    state = difference_last = shaped_last = 0
-    y12 = [0] * (constants.delay + 1)
-    y34 = [0, 0, 0]
-    output = [0]
-    for n in range(1, len(k1)):
-        difference = k2[n] - k2[n - 1]
-        numerator = difference * ONE - c["a2_term"] * difference_last
-        difference_last = difference
-        state = sat(rnd(c["gain"] * numerator) + rnd(c["feedback"] * state))
-        y12 = [sat(k1[n - 1] * ONE - state)] + y12[:-1]
-        y34 = [sat(k3[n - 1] * ONE - c["pair_b"] * (k4[n] - k4[n - 1]))] + y34[:-1]
-        shaped = sat(y34[0] - 2 * y34[1] + y34[2])
-        filtered = shaped + rnd(c["beta"] * (shaped - shaped_last))
-        shaped_last = shaped
-        table = 0
-        if n >= 4:
-            table = constants.cubic[k1[n - 2]] - 2 * constants.cubic[k1[n - 3]] + constants.cubic[k1[n - 4]]
-        output.append(sat(y12[-1] + rnd(c["inter_pair"] * filtered) - rnd(c["weight"] * table)))
-    return output
+    return [int(value) for value in combiner4.combine(np.array([k1, k2, k3, k4])[:, None, :], weight, constants)[0]]
 
 
 def cascade4(x, a1, a2, a1_nominal):
