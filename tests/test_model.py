@@ -163,3 +163,44 @@ def test_pulse_edges_move_the_average_by_their_charge(tmp_path, nominal, level):
         late = run.run(tmp_path / name, parameters, sinc2.SETTLE + sinc2.COUNT, dc=level)
         shift = sinc2.average(late["y"]) - sinc2.average(base["y"])
         assert sign * shift == pytest.approx(expected, rel=0.1)
+
+
+@pytest.fixture(scope="module")
+def nominal4(nominal):
+    parameters = dict(nominal)
+    parameters.update(run.read_parameters(NOMINAL.with_name("model4_tt.params")))
+    return parameters
+
+
+def test_order4_lowers_the_floor_below_order2(tmp_path, nominal4):
+    figures = {}
+    for order in (0, 1):
+        codes = run.run(tmp_path / str(order), nominal4, COUNT * 4, amplitude=run.amplitude_volts(-3.0), cycles=CYCLES * 4 + 1,
+                        count=COUNT * 4, order4=order)
+        figures[order] = sndr_db(codes["y"])
+    assert figures[1] > figures[0] + 10
+
+
+@pytest.mark.parametrize("level", [0.2, -0.2])
+def test_order4_dc_at_half_scale(tmp_path, nominal4, level):
+    codes = run.run(tmp_path, nominal4, sinc2.SETTLE + sinc2.COUNT, dc=level, order4=1)
+    assert abs(sinc2.error_pct(codes["y"], nominal4["vcm"] + level)) < 0.5
+
+
+def test_order4_codes_follow_the_reference_combiner(tmp_path, nominal4):
+    from model.combiner4 import DESIGN, combine as combine4
+    codes = run.run(tmp_path, nominal4, 1024, amplitude=run.amplitude_volts(-1.0), cycles=31, count=1024, order4=1)
+    words = np.rint(codes["weight"] * run.FRACTION).astype(np.int64)
+    assert np.ptp(words) == 0
+    ks = np.array([codes[f"k{stage}"] for stage in (1, 2, 3, 4)], dtype=np.int64)[:, None, :]
+    expected = combine4(ks, words, DESIGN)[0] / run.FRACTION
+    # each order-4 code closes the sample before the one whose codes share its line
+    assert np.array_equal(codes["y"][65:], expected[64:-1])
+    assert np.ptp(codes["k4"]) > 0 and np.ptp(codes["k1"]) > 1
+
+
+def test_order4_without_a_pair_b_parameter_fails(tmp_path, nominal4):
+    parameters = dict(nominal4)
+    del parameters["r3_v1"]
+    with pytest.raises(run.ModelFailed):
+        run.run(tmp_path, parameters, 16, dc=0.0, order4=1)
