@@ -87,3 +87,34 @@ def test_power_window_without_points_fails(tmp_path):
     write_supplies(tmp_path / "supplies.txt", -1e-3, 0, 0)
     with pytest.raises(converter.RunFailed):
         converter.power_mw(tmp_path, 1, 2)
+
+
+def write_codes4(path, codes, ready, weight=4229):
+    """As write_codes for adc4: ready beside valid, a 20-bit code."""
+    step = converter.PERIOD / 40
+    rows = []
+    for index, (code, level) in enumerate(zip(codes, ready)):
+        word = round(code * 4096) & 0xFFFFF
+        bits = [word >> bit & 1 for bit in range(20)] + [weight >> bit & 1 for bit in range(14)]
+        for point in range(40):
+            time = (index + 1) * converter.PERIOD + point * step
+            valid = VDD if 5 <= point < 15 else 0.0
+            rows.append([time, valid, VDD * level, *(VDD * bit for bit in bits)])
+    names = ["time", "v(valid)", "v(ready)", *(f"v(code{bit})" for bit in range(20)), *(f"v(w{bit})" for bit in range(14))]
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_adc4_codes_read_twenty_bits_and_ready(tmp_path):
+    expected = [0, -1, 127.999755859375, -128, 3.25, -100.5]
+    write_codes4(tmp_path / "codes.txt", expected, [0, 0, 1, 1, 0, 1])
+    codes, _, weights, ready = converter.codes(tmp_path, VDD, weight=True, top=converter.ADC4, ready=True)
+    assert codes.tolist() == expected
+    assert ready.tolist() == [False, False, True, True, False, True]
+    assert np.allclose(weights, 4229 / 4096)
+
+
+def test_adc4_codes_read_as_adc_fail(tmp_path):
+    write_codes4(tmp_path / "codes.txt", [1, 2], [1, 1])
+    with pytest.raises(converter.RunFailed):
+        converter.codes(tmp_path, VDD)
