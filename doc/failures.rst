@@ -445,3 +445,10 @@ Cubic term of k1 in integrator 3
    pulse and not a linear function of k1. No resistor removes the cubic part (about 0.015 code at
    integrator 3's input), which cost 6 dB at 63.8 kHz in order 4. The combiner now subtracts a
    four-entry table on k1 through (1 - z^-1)^2, scaled by w.
+
+Weight flips through the inter-pair weight
+   A weight that flips by 1 % every 12 samples, with every coefficient of the combiner following
+   it, leaves 48.6 dB at tt and 38.8 dB at ss_hot in order 4, where H' alone following the flip
+   leaves 64.0 dB at tt. c = K w^2 moves by 2 % at each flip and multiplies pair B's
+   (1 - z^-1)^4 e4, which lies out of band until the flip mixes it in. The logic moves w by one
+   LSB every 2048 samples, which costs at most 0.7 dB in the one-step column (model/fourth.py).

@@ -26,6 +26,7 @@ COUNT = 65536
 SETTLE = 256
 CYCLES = (171, 511, 681)
 LEVELS_DBFS = (-6.0, -3.0, -2.0, -1.0, -0.5, 0.0)
+SWEEP = (0.99, 0.995, 0.9975, 1.0025, 1.005, 1.01)
 
 # the logic's weight at the corners, from the model bench
 W_LOGIC = {"tt": 1.0322, "ss_hot": 1.3428, "ss_cold": 1.2720, "ff_cold": 0.7739}
@@ -167,6 +168,15 @@ def flipping(weight, samples, step=0.01, interval=12):
     return np.where((np.arange(samples) // interval) % 2, weight_word(weight * (1 + step)), base)
 
 
+def pair_a_follows(base):
+    """Only H' follows the weight word; c, beta and w/rho3 keep the values of the word base."""
+    def rule(weight, constants):
+        moved = combiner4.coefficients(weight, constants)
+        held = combiner4.coefficients(base, constants)
+        return replace(held, a1=moved.a1, a2=moved.a2, residue=moved.residue, gain=moved.gain, feedback=moved.feedback)
+    return rule
+
+
 def single_weight(weight, constants):
     """One weight w on d2 in place of H'(z)."""
     c = combiner4.coefficients(weight, constants)
@@ -214,6 +224,8 @@ RECOVERY_STARTS = {"vcm": (1.5, 1.5), "+6 codes": (7.5, 7.5), "-6 codes": (-4.5,
 
 
 def table(head, body):
+    if any(len(row) != len(head) for row in body):
+        raise ValueError("a table row does not match its header")
     widths = [max(len(str(cell)) for cell in column) for column in zip(head, *body)]
     rule = "  ".join("=" * width for width in widths)
     line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
@@ -233,77 +245,178 @@ def main():
     x = np.vstack([sine(LEVELS_DBFS, cycles, samples) for cycles in CYCLES])
     records = len(x)
 
-    rows, findings, extra = [], [], {}
+    rows, findings = [], []
     for corner in CORNERS:
         period = corner_map(network, corner)
         weight = reference_weight(period)
         offsets = trip_offsets(records, 11, network.steps)
         codes, states = simulate(period, x, offsets=offsets)
         noisy, _ = simulate(period, x + thermal(records, samples, 13), offsets=offsets)
+        exact = weight_word(weight)
+        swept = {factor: peak(codes, weight_word(weight * factor), constants)[0] for factor in SWEEP}
+        swept[1.0] = peak(codes, exact, constants)[0]
         figures = {
-            "exact": peak(codes, weight_word(weight), constants)[0],
-            "+1 %": peak(codes, weight_word(weight * 1.01), constants)[0],
-            "-1 %": peak(codes, weight_word(weight * 0.99), constants)[0],
+            "exact": swept[1.0],
+            "+1 %": swept[1.01],
+            "-1 %": swept[0.99],
             "+2 %": peak(codes, weight_word(weight * 1.02), constants)[0],
             "steps": peak(codes, stepping(weight, samples), constants)[0],
-            "thermal": peak(noisy, weight_word(weight), constants)[0],
+            "thermal": peak(noisy, exact, constants)[0],
+            "best": max(swept, key=swept.get),
+            "swing": [np.ptp(states[j]) * network.steps[j] for j in (2, 3)],
+            "e2": np.abs(codes[1] - states[1]).max(),
         }
-        swing = [np.ptp(states[j]) * network.steps[j] for j in (2, 3)]
-        error2 = np.abs(codes[1] - states[1]).max()
-        rows.append((corner, weight, figures, swing, error2))
-        print(corner, f"w {weight:.4f}", {k: round(v, 1) for k, v in figures.items()}, f"|e2| {error2:.2f}", flush=True)
-        if corner == "ss_hot":
-            extra["codes"], extra["weight"] = codes, weight
-            tt_word = weight_word(continuous.W_REF["tt"])
-            findings = [
-                ("29", "one weight on d2 in place of H'", peak(codes, weight_word(weight), constants, rule=single_weight)[0]),
-                ("30", "c = K' w with K' set at tt", peak(codes, weight_word(weight), constants, rule=linear_inter_pair(tt_word))[0]),
-                ("31", "w flipping by 1 % every 12 samples", peak(codes, flipping(weight, samples), constants)[0]),
-                ("32", "w 2 % off (3 % below)", peak(codes, weight_word(weight * 0.97), constants)[0]),
-                ("43", "H(z) without the residue c_r", peak(codes, weight_word(weight), constants, rule=without_residue)[0]),
-                ("44", "w at its reset value 1/A1 = 1.0325", peak(codes, weight_word(1.0325), constants)[0]),
-                ("45", "first weight 2.9 % high", peak(codes, weight_word(weight * 1.029), constants)[0]),
-                ("46", "eight fractional bits in state and output", peak(codes, weight_word(weight), constants, fraction=8)[0]),
-                ("47", "latch trips 5.4 mV sigma (the table's runs)", figures["exact"]),
-                ("", "constant c = K w^2, no first-order filter", peak(codes, weight_word(weight), constants, rule=constant_inter_pair)[0]),
-                ("", "no cubic table on k1", peak(codes, weight_word(weight), replace(constants, cubic=(0, 0, 0, 0)))[0]),
-            ]
-            for number, case, figure in findings:
-                print(number, case, round(figure, 1), flush=True)
+        rows.append((corner, weight, figures))
 
-    leaks = leak_table(network, constants)
+        if corner == "tt":
+            findings += [
+                ("31", "tt", "w flips by 1 % every 12 samples, every coefficient follows w",
+                 peak(codes, flipping(weight, samples), constants)[0]),
+                ("31", "tt", "w flips by 1 % every 33 samples, every coefficient follows w",
+                 peak(codes, flipping(weight, samples, interval=33), constants)[0]),
+                ("31", "tt", "w flips by 1 % every 12 samples, only H' follows w",
+                 peak(codes, flipping(weight, samples), constants, rule=pair_a_follows(exact))[0]),
+                ("31", "tt", "w flips by 1 % every 33 samples, only H' follows w",
+                 peak(codes, flipping(weight, samples, interval=33), constants, rule=pair_a_follows(exact))[0]),
+            ]
+        if corner == "ss_hot":
+            tt_word = weight_word(continuous.W_REF["tt"])
+            findings += [
+                ("29", corner, "one weight on d2 in place of H'", peak(codes, exact, constants, rule=single_weight)[0]),
+                ("30", corner, "c = K' w with K' set at tt", peak(codes, exact, constants, rule=linear_inter_pair(tt_word))[0]),
+                ("31", corner, "w flips by 1 % every 12 samples, every coefficient follows w",
+                 peak(codes, flipping(weight, samples), constants)[0]),
+                ("32", corner, "w 2 % off (3 % below)", peak(codes, weight_word(weight * 0.97), constants)[0]),
+                ("43", corner, "H(z) without the residue c_r", peak(codes, exact, constants, rule=without_residue)[0]),
+                ("44", corner, "w at its reset value 1/A1 = 1.0325", peak(codes, weight_word(1.0325), constants)[0]),
+                ("45", corner, "first weight 2.9 % high", peak(codes, weight_word(weight * 1.029), constants)[0]),
+                ("46", corner, "eight fractional bits in state and output", peak(codes, exact, constants, fraction=8)[0]),
+                ("47", corner, "latch trips 5.4 mV sigma (the table's runs)", figures["exact"]),
+                ("", corner, "constant c = K w^2, no first-order filter", peak(codes, exact, constants, rule=constant_inter_pair)[0]),
+                ("", corner, "no cubic table on k1", peak(codes, exact, replace(constants, cubic=(0, 0, 0, 0)))[0]),
+            ]
+        print("\n".join(sqnr_table(rows[-1:])), flush=True)
+
+    findings.sort(key=lambda finding: (finding[0] == "", finding[0]))
+    leaks, correction = leak_table(network, constants)
     recoveries = {corner: recovery(corner_map(network, corner), {k: v for k, v in RECOVERY_STARTS.items()})
                   for corner in ("tt", "ss_hot", "ff_cold")}
-    for corner, result in recoveries.items():
-        print("recovery", corner, result)
+    tables = {"sqnr": sqnr_table(rows), "findings": findings_table(findings), "leaks": leaks_table(leaks),
+              "recovery": recovery_table(recoveries)}
+    for name, lines in tables.items():
+        print(name, *lines, sep="\n", flush=True)
     seconds = time.process_time() - started
     if args.out:
-        write(args.out, network, parameters, constants, rows, findings, leaks, recoveries, seconds)
+        write(args.out, network, parameters, constants, tables, correction, seconds)
+
+
+# peak SQNR columns, each header beside the key of its figure
+SQNR_COLUMNS = (
+    ("w exact (dB)", "exact", "{:.1f}"),
+    ("+1 % (dB)", "+1 %", "{:.1f}"),
+    ("-1 % (dB)", "-1 %", "{:.1f}"),
+    ("+2 % (dB)", "+2 %", "{:.1f}"),
+    ("best w / w exact", "best", "{:.4f}"),
+    ("one-step moves (dB)", "steps", "{:.1f}"),
+    (f"thermal {THERMAL_UV:.0f} uV (dB)", "thermal", "{:.1f}"),
+    ("v3, v4 sampled (Vpp)", "swing", "{0[0]:.3f}, {0[1]:.3f}"),
+    ("largest abs(e2) (code)", "e2", "{:.2f}"),
+)
+
+
+def sqnr_table(rows):
+    head = ["Corner", "w exact", *(column for column, _, _ in SQNR_COLUMNS)]
+    body = [[corner, f"{weight:.4f}", *(form.format(figures[key]) for _, key, form in SQNR_COLUMNS)]
+            for corner, weight, figures in rows]
+    return table(head, body)
+
+
+def findings_table(findings):
+    return table(["Finding", "Corner", "Case", "Peak SQNR (dB)"],
+                 [[number, corner, case, f"{figure:.1f}"] for number, corner, case, figure in findings])
+
+
+def leaks_table(leaks):
+    return table(["R C", "Inter-pair path", "e1 (dB)", "e2 (dB)", "e4 floor (dB)", "e1 below floor (dB)", "e2 below floor (dB)"],
+                 [[f"x {factor:.2f}", name, f"{powers[0]:.1f}", f"{powers[1]:.1f}", f"{powers[3]:.1f}",
+                   f"{powers[3] - powers[0]:.1f}", f"{powers[3] - powers[1]:.1f}"] for _, factor, name, powers in leaks])
+
+
+def recovery_table(recoveries):
+    return table(["Start", *recoveries], [[start, *(f"{recoveries[c][start][0]} to {recoveries[c][start][1]}" for c in recoveries)]
+                                          for start in RECOVERY_STARTS])
 
 
 def leak_table(network, constants):
-    """In-band power of e1, e2 and e4 at the output (linear transfer, e of variance 1/12), dB code^2."""
-    rows = []
+    """In-band power of e1, e2 and e4 at the output (linear transfer, e of variance 1/12), dB code^2.
+
+    The last row of each extreme adds the k2 term of k2_correction, which the combiner does not hold.
+    """
     frequency = (np.arange(continuous.BAND_POINTS) + 0.5) * 192e3 / continuous.BAND_POINTS
     z = np.exp(2j * np.pi * frequency * continuous.PERIOD)
+    p = 1 - 1 / z
+    maps = {label: continuous.period_map(network.scaled(factor)) for label, factor in continuous.RC_EXTREMES.items()}
+    correction = k2_correction(maps, constants, z)
+    rows = []
     for label, factor in continuous.RC_EXTREMES.items():
-        period = continuous.period_map(network.scaled(factor))
+        period = maps[label]
         weight = reference_weight(period)
-        slope = period.linear()[0]
-        residue = 1 - slope[0, 1] / -slope[1, 1]
-        a2 = -slope[1, 1]
         beta = constants.slope / combiner4.ONE * weight - 1
-        for name, filtered in (("c = K w^2", 0.0), ("c = K w^2 (1 + beta p)", beta)):
-            base = continuous.combiner_transfer(z, 1 / weight, a2, residue, 0.0, -1 / slope[2, 2])
-            pair_b = continuous.combiner_transfer(z, 1 / weight, a2, residue, 1.0, -1 / slope[2, 2]) - base
-            inter = constants.inter_pair / combiner4.ONE * weight ** 2 * (1 + filtered * (1 - 1 / z))
-            _, transfers = continuous.error_transfers(period, base + inter * pair_b)
+        epsilon = correction["gain"] * (1 - weight / continuous.W_REF["tt"])
+        paths = [("c = K w^2", 0.0, 0.0), ("c = K w^2 (1 + beta p)", beta, 0.0)]
+        if factor != 1.0:
+            paths.append(("as above, with eps d2[n-1] in y34 (not implemented)", beta, epsilon))
+        for name, filtered, term in paths:
+            transfer = linear_combiner(period, constants, z, filtered)
+            transfer[1] = transfer[1] + inter_pair(constants, weight, filtered, z) * p ** 3 / z * term
+            _, transfers = continuous.error_transfers(period, transfer)
             powers = [10 * np.log10(continuous.band_power(frequency, transfers[i])) for i in range(4)]
             rows.append((label, factor, name, powers))
-    return rows
+    return rows, correction
 
 
-def write(path, network, parameters, constants, rows, findings, leaks, recoveries, seconds):
+def inter_pair(constants, weight, filtered, z):
+    return constants.inter_pair / combiner4.ONE * weight ** 2 * (1 + filtered * (1 - 1 / z))
+
+
+def linear_combiner(period, constants, z, filtered):
+    """Linear transfer from k1..k4 to the output with the map's own a1, a2, c_r and a3."""
+    weight = reference_weight(period)
+    slope = period.linear()[0]
+    residue = 1 - slope[0, 1] / -slope[1, 1]
+    a2 = -slope[1, 1]
+    base = continuous.combiner_transfer(z, 1 / weight, a2, residue, 0.0, -1 / slope[2, 2])
+    pair_b = continuous.combiner_transfer(z, 1 / weight, a2, residue, 1.0, -1 / slope[2, 2]) - base
+    return base + inter_pair(constants, weight, filtered, z) * pair_b
+
+
+def k2_correction(maps, constants, z):
+    """Design calculation of a term eps d2[n-1] added to y34, against the e1 leak at the R C extremes.
+
+    At each extreme eps is the real least-squares value that cancels e1's transfer in the band
+    through k2. The term as the logic could form it is eps = E (1 - w/w_tt), E the mean of the
+    two extremes' eps / (1 - w/w_tt).
+    """
+    p = 1 - 1 / z
+    fitted = {}
+    for label in ("ff_cold", "ss_hot"):
+        period = maps[label]
+        weight = reference_weight(period)
+        beta = constants.slope / combiner4.ONE * weight - 1
+        slope = period.linear()[0]
+        loop = period.transition + slope.T
+        transfer = linear_combiner(period, constants, z, beta)
+        _, transfers = continuous.error_transfers(period, transfer)
+        k2_from_e1 = np.array([(np.linalg.inv(zk * np.eye(4) - loop) @ slope.T)[1, 0] for zk in z])
+        basis = inter_pair(constants, weight, beta, z) * p ** 3 / z * k2_from_e1
+        basis, target = np.concatenate([basis.real, basis.imag]), np.concatenate([transfers[0].real, transfers[0].imag])
+        epsilon = -float(basis @ target / (basis @ basis))
+        fitted[label] = (weight, epsilon, epsilon / (1 - weight / continuous.W_REF["tt"]))
+    return {"fitted": fitted, "gain": float(np.mean([gain for _, _, gain in fitted.values()]))}
+
+
+def write(path, network, parameters, constants, tables, correction, seconds):
+    (w_low, eps_low, gain_low), (w_high, eps_high, gain_high) = correction["fitted"]["ff_cold"], correction["fitted"]["ss_hot"]
     text = [
         ".. generated by model/fourth.py (make fourth-order); do not edit",
         "",
@@ -353,20 +466,29 @@ def write(path, network, parameters, constants, rows, findings, leaks, recoverie
         f"{', '.join(f'{level:g}' for level in LEVELS_DBFS)} dBFS, on records of {COUNT} codes after {SETTLE}, with the",
         f"twelve latch trips drawn once (sigma {TRIP_SIGMA * 1e3:.1f} mV). The weight is the exact one of the corner,",
         "off by the stated amount, or moved by one LSB every 2048 samples as the logic does. The",
-        f"thermal column adds white input noise of {THERMAL_UV:.0f} uV rms in the band.",
+        f"thermal column adds white input noise of {THERMAL_UV:.0f} uV rms in the band. The best weight is the",
+        f"best of w exact times {', '.join(f'{factor:g}' for factor in sorted((1.0, *SWEEP)))} on the same",
+        "records. It is not exactly the weight that cancels e1 in the linear map, so the +1 % and -1 %",
+        "columns differ.",
         "",
-        *table(["Corner", "w exact", "w exact (dB)", "+1 % (dB)", "-1 % (dB)", "+2 % (dB)", "one-step moves (dB)",
-                f"thermal {THERMAL_UV:.0f} uV (dB)", "v3, v4 sampled (Vpp)", "largest abs(e2) (code)"],
-               [[corner, f"{weight:.4f}", *(f"{figures[k]:.1f}" for k in ("exact", "+1 %", "-1 %", "+2 %", "steps", "thermal")),
-                 f"{swing[0]:.3f}, {swing[1]:.3f}", f"{error2:.2f}"] for corner, weight, figures, swing, error2 in rows]),
+        *tables["sqnr"],
         "The swing columns hold the spread of the sampled outputs, without the ripple inside a period.",
         "",
         "Review cases",
         "------------",
         "",
-        "Each case changes one thing on the ss_hot records of the table above.",
+        "Each case changes one thing on the records of the table above at the stated corner.",
         "",
-        *table(["Finding", "Case", "Peak SQNR at ss_hot (dB)"], [[n, case, f"{figure:.1f}"] for n, case, figure in findings]),
+        *tables["findings"],
+        "Finding 31 is a timer count that flips by one step between runs. w alternates between the",
+        "exact word of the corner and the word 1 % higher, every 12 or 33 samples, and the coefficients",
+        "in force at a sample are those of the word at that sample, as in the logic. The design",
+        "review's 63.9 and 68.7 dB at tt agree with the rows in which H' alone follows the flip, with",
+        "c, beta and w/rho3 held. When every coefficient follows w, c = K w^2 moves by 2 % at each flip and",
+        "multiplies pair B's (1 - z^-1)^4 e4, whose power lies almost wholly out of band, so the flip",
+        "mixes it into the band. The logic's one-step moves of w (one LSB every 2048 samples) are the",
+        "one-step column of the table above.",
+        "",
         f"This run took {seconds / 60:.1f} minutes of CPU time, so finding 33 (CI time) is not moved by it.",
         "",
         "Leaks",
@@ -376,13 +498,20 @@ def write(path, network, parameters, constants, rows, findings, leaks, recoverie
         "transfer of the period map and the combiner, at the R C extremes of the plan. e4 sets the",
         "fourth-order floor.",
         "",
-        *table(["R C", "Inter-pair path", "e1 (dB)", "e2 (dB)", "e4 floor (dB)", "e1 below floor (dB)", "e2 below floor (dB)"],
-               [[f"x {factor:.2f}", name, f"{powers[0]:.1f}", f"{powers[1]:.1f}", f"{powers[3]:.1f}",
-                 f"{powers[3] - powers[0]:.1f}", f"{powers[3] - powers[1]:.1f}"] for _, factor, name, powers in leaks]),
+        *tables["leaks"],
         "Integrator 3 integrates the mean of v2 over a period, which holds half of stage 2's step,",
         "a term in (1/(R C))^2 that resistors, in 1/(R C), cannot follow. The first-order filter on",
-        "the inter-pair path takes the e2 part of it. The e1 part stays at x 0.74, where the floor",
-        "lies near 100 dB.",
+        "the inter-pair path takes the e2 part of it. The e1 part stays, and at x 0.74, where the",
+        "floor lies near 100 dB, it comes within 10 dB of the floor.",
+        "",
+        "The rows marked not implemented are a design calculation. Stage 2's step, apart from its",
+        "e2 part, follows d2, so a term eps d2[n-1] added to y34 can cancel the e1 that reaches",
+        "pair B with it. Fitted on the linear transfer of e1 through k2, eps is",
+        f"{eps_low:.4f} at x 0.74 (w = {w_low:.4f}) and {eps_high:.4f} at x 1.31 (w = {w_high:.4f}). As the",
+        f"logic could form it, eps = E (1 - w/w_tt) with w_tt = {continuous.W_REF['tt']} and E = {correction['gain']:.3f}",
+        f"(word {combiner4.word(correction['gain'])}), the mean of {gain_low:.3f} and {gain_high:.3f} at the two extremes, and the",
+        "rows above use that E. The term moves e2 too, as the same rows show. It is in neither",
+        "model/combiner4.py nor the logic, and no SQNR figure in this document includes it.",
         "",
         "Mode change",
         "-----------",
@@ -390,8 +519,7 @@ def write(path, network, parameters, constants, rows, findings, leaks, recoverie
         "Samples until integrators 3 and 4 stay within -0.5 to 3.5 codes, from pair B's start state,",
         "over 64 phases of a -1 dBFS tone at 47.9 kHz with pair A running (least and most).",
         "",
-        *table(["Start", *recoveries], [[start, *(f"{recoveries[c][start][0]} to {recoveries[c][start][1]}" for c in recoveries)]
-                                         for start in RECOVERY_STARTS]),
+        *tables["recovery"],
     ]
     path.write_text("\n".join(text))
 

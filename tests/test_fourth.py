@@ -107,3 +107,46 @@ def test_a_negative_resistor_is_refused():
     network.resistors[(0, "vin")] = -1.0
     with pytest.raises(ValueError):
         continuous.period_map(network)
+
+
+def cells_under(lines, header):
+    """Cells of one column of a simple reStructuredText table, from its rule of = signs."""
+    rule = lines[0]
+    spans, start = [], 0
+    for part in rule.split("  "):
+        spans.append((start, start + len(part)))
+        start += len(part) + 2
+    heads = [lines[1][a:b].strip() for a, b in spans]
+    a, b = spans[heads.index(header)]
+    return [line[a:b].strip() for line in lines[3:-2]]
+
+
+def test_sqnr_table_puts_each_figure_under_its_own_header():
+    keys = [key for _, key, _ in fourth.SQNR_COLUMNS]
+    figures = {key: 10.0 + index for index, key in enumerate(keys)}
+    figures.update(swing=[0.123, 0.456], e2=0.5)
+    lines = fourth.sqnr_table([("tt", 1.0345, figures), ("ss_hot", 1.3383, {**figures, "+1 %": 70.0, "-1 %": 80.0})])
+    assert cells_under(lines, "+1 % (dB)") == [f"{figures['+1 %']:.1f}", "70.0"]
+    assert cells_under(lines, "-1 % (dB)") == [f"{figures['-1 %']:.1f}", "80.0"]
+    assert cells_under(lines, "v3, v4 sampled (Vpp)") == ["0.123, 0.456"] * 2
+    assert cells_under(lines, "Corner") == ["tt", "ss_hot"]
+
+
+def test_a_missing_figure_or_a_short_row_is_refused():
+    figures = {key: 1.0 for _, key, _ in fourth.SQNR_COLUMNS if key not in ("+1 %", "swing")}
+    with pytest.raises(KeyError):
+        fourth.sqnr_table([("tt", 1.0345, {**figures, "swing": [0.1, 0.1]})])
+    with pytest.raises(ValueError):
+        fourth.table(["Corner", "w exact"], [["tt"]])
+
+
+def test_k2_term_of_the_design_calculation_clears_e1_at_both_extremes():
+    network = fourth.design()
+    rows, correction = fourth.leak_table(network, fourth.constants_for(network))
+    corrected = {factor: powers for _, factor, name, powers in rows if "not implemented" in name}
+    assert sorted(corrected) == [0.74, 1.31]
+    for powers in corrected.values():
+        assert powers[3] - powers[0] > 10 and powers[3] - powers[1] > 10
+    assert 0.2 < correction["gain"] < 0.4
+    (_, low, _), (_, high, _) = correction["fitted"]["ff_cold"], correction["fitted"]["ss_hot"]
+    assert low > 0 > high
