@@ -1,4 +1,4 @@
-CELLS := opamp opamp1 integrator1 integrator2 strongarm ladder dac_driver bias rc_timer chopper
+CELLS := opamp opamp1 opamp_b integrator1 integrator2 integrator3 integrator4 strongarm ladder dac_driver bias bias_b rc_timer chopper
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -q -x -n -s --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -37,6 +37,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc mk/netlist_check
 # the integrators' netlists carry the amplifier
 build/xschem/integrator1.spice: xschem/opamp1.sch xschem/opamp1.sym
 build/xschem/integrator2.spice: xschem/opamp.sch xschem/opamp.sym
+build/xschem/integrator3.spice: xschem/opamp_b.sch xschem/opamp_b.sym
+build/xschem/integrator4.spice: xschem/opamp_b.sch xschem/opamp_b.sym
 
 # Every configuration runs, side by side, and any failed one fails the target. Each run's
 # output goes to its own log, printed whole once all have ended.

@@ -15,7 +15,7 @@ SAMPLES = sinc2.SETTLE + sinc2.COUNT + 2
 # v2 counts as back in range once it stays within vcm +/- 0.3 V, which holds the stage-2
 # swing at full scale (about 0.2 Vpp) with room to spare
 V2_RANGE = 0.3
-V2 = "v(xadc.xmod.v2)"
+V2 = "v(xadc.v2)"
 
 
 def main():

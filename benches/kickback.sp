@@ -31,8 +31,9 @@ rsource signal vin 1k
 vsample sclk 0 pulse(0 {vdd} {start} 100p 100p {period/2 - 100p} {period})
 
 * timer idle: its latch clock, switches and chopper held low
-xmod vdd 0 vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi 0 0 0 0 tlow thigh modulator
-.ic v(xmod.v1)={level} v(xmod.xint1.vg)={vcm} v(xmod.v2)={level2} v(xmod.xint2.vg)={vcm}
+xmod vdd 0 vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi 0 0 0 0 tlow thigh
++ v1 v2 dac1c t11 t12 t13 modulator
+.ic v(v1)={level} v(xmod.xint1.vg)={vcm} v(v2)={level2} v(xmod.xint2.vg)={vcm}
 
 .control
 set num_threads=1
@@ -64,7 +65,7 @@ while j < count
   alterparam dacc = $&lc
   alterparam dac2 = $&l2
   reset
-  save xmod.v1 xmod.xint1.vg xmod.v2
+  save v1 xmod.xint1.vg v2
 * step caps of 0.05 and 0.02 ns agree within 1 % on the charge, 0.2 ns reads 10 % low
   tran 0.05n 0.72u 0 0.05n
 
@@ -98,8 +99,8 @@ while j < count
   end
   let here = 100 * weight * area / 2 / full_scale
   let charge[j] = here
-  let v1_end = v(xmod.v1)[length(v(xmod.v1)) - 1]
-  let v2_end = v(xmod.v2)[length(v(xmod.v2)) - 1]
+  let v1_end = v(v1)[length(v(v1)) - 1]
+  let v2_end = v(v2)[length(v(v2)) - 1]
   echo level $&lv V, v1 and v2 at the end $&v1_end V $&v2_end V, charge $&here % of full scale
   let j = j + 1
 end

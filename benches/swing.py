@@ -17,7 +17,7 @@ SINE_START = converter.RESET_RELEASE + 0.5e-6
 # back (dc bench, four corners), so the two periods are read from 3.5 us after release
 WINDOW_START = converter.RESET_RELEASE + 3.5e-6
 WINDOW_STOP = WINDOW_START + 2 / FREQUENCY
-TRACES = {"v1": "v(xadc.xmod.v1)", "v2": "v(xadc.xmod.v2)"}
+TRACES = {"v1": "v(xadc.v1)", "v2": "v(xadc.v2)"}
 
 
 def peak_to_peak(folder, vector):

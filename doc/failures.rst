@@ -429,3 +429,42 @@ Command benches that left out the timer's new cells
    timer's block run with "unknown subckt" for the chopper's inverter, because the model_sine
    and sine_second benches still listed the cells of the earlier timer, and signoff supplies
    only the cells a command bench lists. Both now list chopper and sky130_fd_sc_hd__inv_2.
+
+Fourth-order mode, pair B
+-------------------------
+
+Integrator 4 crossing at 30 MHz
+   The first opamp_b, a third of opamp in every width with a third of its Miller capacitor,
+   read 29.9 MHz and 75 degrees in integrator4_loop at tt on the first-cut values (resistors ten
+   times those of integrator 2, C4 = 0.51 pF). The kit's res_high_po model puts half of each
+   resistor's area and edge capacitance at each end, so 21 MOhm at 0.35 um put about 1.5 pF on
+   vg, and the 40 MOhm of the proof's values put 2.8 pF there against C4 of 1 pF. A smaller
+   Miller capacitor alone lifted the crossing to 46 MHz but left 49 degrees. The output pair now
+   has 20 replica units, the Miller capacitor is 0.40 pF and the nulling resistor about 16 kOhm,
+   which give 55.1 MHz and 69.5 degrees at tt and at least 40.8 MHz and 57.5 degrees in both
+   integrators at every corner. Every resistor of pair B above 200 kOhm is 0.35 um wide, where
+   the capacitance per ohm is least.
+
+Integrator 3 phase margin of 53 degrees
+   One amplifier serves both integrators, and integrator 3 has the lighter virtual ground
+   (20 MOhm in place of 40), so at the Miller capacitor that suited integrator 4 it crossed at
+   72.7 MHz with 53.2 degrees at tt. Rd3 is now 1 um wide like Ra3, which also matches the ratio
+   that sets s3, and the Miller capacitor grew from 0.30 to 0.40 pF: 64.4 MHz and 59.6 degrees.
+
+Pair B at 0.42 mW
+   With 30 output units pair B drew 217 uA from its supply at tt in bench pair_b_off, 0.42 mW
+   with its dac rails, over the 0.35 mW budget. Twenty units cost under 2 MHz of crossing and
+   give 0.335 mW.
+
+Pair B drew 15 uA parked
+   The first pair_b_off deck kept its pwm pulses running while pair B was parked, and each
+   edge of the four dac drivers charged their loads from the dac rails (7.4 uA from vrefp).
+   The logic holds pwm2n, pwm3, pwm3n and pwm4 still while pairboff is high, and the deck now
+   does the same: 4.15 uA at tt and at most 5.24 uA at every corner. The latch clock of pair B
+   is gated by pairboff in modulator4 for the same reason.
+
+Loop bench railed integrator 4
+   The first integrator4_loop tied the pair-B copies of dac1c and dac2c straight to their
+   static drivers. Their resistors then carried 0.35 uA into integrator 3's virtual ground,
+   which the servo balanced with out3 at 0.59 V, and out4 went to the rail, so no crossing was
+   found. Every dac port of integrators 3 and 4 now reaches its driver through the servo.

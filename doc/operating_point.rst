@@ -119,3 +119,84 @@ DC gain, extracted (dB)         78.7      77.4      77.5      79.5
 The loop gain falls at about 15 dB per decade between the nulling zero and the crossing (tt,
 schematic), so a change of 1 dB in the loop gain moves the unity-gain frequency by about 17 %. A larger load at
 the virtual ground lowers the crossing and raises the phase margin.
+
+Pair-B amplifier (opamp_b)
+--------------------------
+
+Integrators 3 and 4 of the fourth-order mode share one cell, ``opamp_b``, which is the topology
+of ``opamp`` at a third of its width in every device but the output pair, fed with a third of the
+bias current from ``bias_b``. Each node therefore sits where it does in ``opamp``. The resistors of
+pair B are ten to a hundred times those of pair A and are drawn 0.35 um wide, but their edge
+capacitance, which the kit's model puts half at each end, still loads each virtual ground with
+1.4 to 2.8 pF against C3 and C4 of 1 pF. The output pair therefore has 20 replica units in place
+of 10, the Miller capacitor is 0.40 pF (14 x 14 um) and the nulling resistor about 16 kOhm, which
+places its zero below the crossing in both integrators.
+
+The table holds the figures of bench ``opamp_b_op`` (the amplifier as a follower at vcm, loaded
+by 163 kOhm to vcm and 90 fF, its ibias fed by ``bias_b``) from ``signoff sim signoff/adc4.toml
+opamp_b_op --corner C``, schematic.
+
+=========================================  ========  ========  ========
+Figure                                     tt        ss_cold   ss_hot
+=========================================  ========  ========  ========
+Supply current (uA)                        72.0      48.9      63.4
+Bias input current (uA)                    3.53      2.79      3.40
+Output stage quiescent current (uA)        47.3      29.9      39.8
+Output (V)                                 0.8997    0.8999    0.8999
+Systematic offset (mV)                     -0.33     -0.11     -0.15
+Class-AB control, V(gp) - V(gn) (V)        0.594     0.278     0.454
+vbp (V)                                    0.644     0.197     0.485
+vbn (V)                                    1.270     1.333     1.248
+Least Vds - Vdsat of any device (mV)       160       110       127
+Output high with 163 kOhm load (V)         1.739     1.583     1.561
+Output low with 163 kOhm load (V)          0.020     0.011     0.026
+=========================================  ========  ========  ========
+
+The least margin belongs to the tail M5 at tt and to the NMOS stack source M10 at ss_cold and
+ss_hot. The bias cell gives 3.53 uA at tt, 0.35 of the 10.09 uA of ``bias``, because its R1 of
+L = 60 um ends up a little below three times the 20 um of ``bias`` once the contacts are counted.
+
+The loop rows come from ``signoff sim signoff/adc4.toml integrator3_loop --corner C`` and the
+same for ``integrator4_loop`` (schematic, every load in place: pair A driving v1 and v2, the
+resistor networks with their dac drivers, quantizers 3 and 4, and ``bias_b``).
+
+==================================  ========  ========  ========  ========
+Figure                              tt        ss_hot    ss_cold   ff_cold
+==================================  ========  ========  ========  ========
+Integrator 3 UGB (MHz)              64.4      53.3      52.7      79.6
+Integrator 3 phase margin (deg)     59.6      57.5      72.6      59.7
+Amplifier 3 DC gain (dB)            67.7      67.4      67.2      67.8
+Integrator 4 UGB (MHz)              55.1      45.4      40.8      69.2
+Integrator 4 phase margin (deg)     69.5      68.6      87.7      67.8
+Amplifier 4 DC gain (dB)            69.7      69.4      69.3      69.8
+==================================  ========  ========  ========  ========
+
+The row for integrator 3 asks for 45 MHz. Its loss G3/(C3 wu) (9.5 uS, 1.007 pF) is then 3.4 %,
+which is the loss of integrator 1 (23.7 uS, 3.22 pF) at its own row of 35 MHz. Integrator 4 keeps
+the specification's 35 MHz, because its loss moves only a4 and s4, whose errors reach the output
+shaped to fourth order. Near the crossing of integrator 4 the loop gain falls at only 7 dB per
+decade, so its crossing moves far for a small change of gain (40.8 MHz and 88 degrees at
+ss_cold).
+
+Pair B powered down
+~~~~~~~~~~~~~~~~~~~
+
+With pd high, ``bias_b`` lifts pgate to vdd, holds its core and start-up off and pulls both
+current outputs to vss, so the mirrors of each ``opamp_b`` stop and none of its gates floats
+(the 0.2 uA start-up trickle of the vbn stack stays). The park switch across C3 and C4 holds each
+output at its virtual ground. Bench ``pair_b_off`` (``signoff sim signoff/adc4.toml pair_b_off
+--corner C``, schematic) runs pair B on its own supply and dac rails: parked for 2 us with every
+pwm input still, then with the bias, the latch clock and codes 1 and 2 on alternate periods,
+the integrators still parked because an open integrator drifts to a rail without the logic.
+
+==============================================  ========  ========  ========  ========
+Figure                                          tt        ss_hot    ss_cold   ff_cold
+==============================================  ========  ========  ========  ========
+Current parked, supply and dac rails (uA)       4.15      3.40      3.72      5.24
+Power running, supply and dac rails (mW)        0.335     0.297     0.223     0.454
+Supply current running (uA)                     169.4     151.1     118.3     200.2
+==============================================  ========  ========  ========  ========
+
+Of the parked current, 3.0 uA at tt comes from vrefp through the resistors that join the dac
+outputs, the pair-A nodes and vrefn at each floating virtual ground. The running power is judged
+at tt only.

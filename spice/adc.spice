@@ -3,7 +3,7 @@
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13
 
 xmod vdd vss vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi
-+ tclock tdischarge tdither tchop tlow thigh modulator
++ tclock tdischarge tdither tchop tlow thigh v1 v2 dac1c t11 t12 t13 modulator
 
 * clock and reset into the logic
 xbufclk clk vss vss vdd vdd clkb sky130_fd_sc_hd__buf_2

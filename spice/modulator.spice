@@ -1,5 +1,5 @@
 .subckt modulator vdd vss vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi
-+ tclock tdischarge tdither tchop tlow thigh
++ tclock tdischarge tdither tchop tlow thigh v1 v2 dac1c t11 t12 t13
 
 * bias
 xbias vdd vss ib1 ib2 bias

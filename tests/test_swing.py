@@ -3,7 +3,7 @@ import pytest
 
 from benches import converter, swing
 
-VECTOR = "v(xadc.xmod.v2)"
+VECTOR = "v(xadc.v2)"
 
 
 def write_trace(folder, stop=swing.WINDOW_STOP + 50e-9, points=20000):

@@ -1,0 +1,110 @@
+integrator4 loop gain and dc gain
+.include ../spice/quantizer.spice
+vdd vdd 0 {vdd}
+vrp vrefp 0 {vrefp}
+vrn vrefn 0 {vrefn}
+vcm vcm 0 {vcm}
+
+* input from a 1 k source
+vsig vsrc 0 {vcm} ac 0
+rsrc vsrc vin 1k
+
+xbias vdd 0 ib1 ib2 bias
+vpd pd 0 0
+xbiasb vdd 0 pd ib3 ib4 bias_b
+
+* static dac drivers
+vdrive drive 0 0
+xdac1 vdd 0 vrefp vrefn drive dac1 dac_driver
+xdac1c vdd 0 vrefp vrefn drive dac1c dac_driver
+xdac2 vdd 0 vrefp vrefn drive dac2 dac_driver
+xdac2c vdd 0 vrefp vrefn drive dac2c dac_driver
+xdac3 vdd 0 vrefp vrefn drive dac3 dac_driver
+xdac3c vdd 0 vrefp vrefn drive dac3c dac_driver
+xdac4 vdd 0 vrefp vrefn drive dac4 dac_driver
+
+* pair A drives v1 and v2, integrator3 drives v3
+xint1 vdd 0 vin dac1s vcm vrefn1s out1 ib1 integrator1
+xint2 vdd 0 out1 vin dac1cs dac2s vcm vrefn2s out2 ib2 integrator2
+xint3 vdd 0 out2 out1 vin dac2c3s dac1c3s dac3s vcm vrefn3s 0 out3 ib3 integrator3
+xdut vdd 0 out3 out2 out1 vin dac3cs dac2c4s dac1c4s dac4s vcm vrefn4s 0 out4 ib4 integrator4
+
+* loop gain probes: the amplifier output and its feedback capacitor share the out
+* port inside the cell, so the double injection at the amplifier output is solved
+* from two shunt injections (out4, then the dac port) and the virtual ground voltage
+iout 0 out4 dc 0 ac 1
+iport 0 dac4s dc 0 ac 0
+
+* quantizers on their ladder taps, clock held in reset
+vclock clk0 0 0
+xladder vrefp vrefn 0 t9 t11 t12 t13 t15 ladder
+xquant1 vdd 0 clk0 out1 t9 t12 t15 k1lo k1mid k1hi quantizer
+xquant2 vdd 0 clk0 out2 t11 t12 t13 k2lo k2mid k2hi quantizer
+xquant3 vdd 0 clk0 out3 t11 t12 t13 k3lo k3mid k3hi quantizer
+xquant4 vdd 0 clk0 out4 t11 t12 t13 k4lo k4mid k4hi quantizer
+
+* dc servo: each integrator output reaches its dac and vrefn ports through an
+* inductor, and the ports reach their drivers through a 1 F capacitor, so the
+* operating point sits at vcm. The servo of integrator4 opens far below 1 Hz, so
+* its amplifier sees only its real load at 1 Hz. The others stay closed there and
+* hold the far ends of its resistors at virtual grounds.
+lsv1 out1 dac1s 1k
+csv1 dac1 dac1s 1
+lsv2 out1 vrefn1s 1k
+csv2 vrefn vrefn1s 1
+lsv3 out2 dac1cs 1k
+csv3 dac1c dac1cs 1
+lsv4 out2 dac2s 1k
+csv4 dac2 dac2s 1
+lsv5 out2 vrefn2s 1k
+csv5 vrefn vrefn2s 1
+lsv6 out3 dac2c3s 1k
+csv6 dac2c dac2c3s 1
+lsv12 out3 dac1c3s 1k
+csv12 dac1c dac1c3s 1
+lsv7 out3 dac3s 1k
+csv7 dac3 dac3s 1
+lsv8 out3 vrefn3s 1k
+csv8 vrefn vrefn3s 1
+lsv9 out4 dac3cs 1e12
+csv9 dac3c dac3cs 1
+lsv13 out4 dac2c4s 1e12
+csv13 dac2c dac2c4s 1
+lsv14 out4 dac1c4s 1e12
+csv14 dac1c dac1c4s 1
+lsv10 out4 dac4s 1e12
+csv10 dac4 dac4s 1
+lsv11 out4 vrefn4s 1e12
+csv11 vrefn vrefn4s 1
+
+.control
+set num_threads=1
+save out1 out2 out3 out4 vin dac4s xdut.vg
+op
+print v(out2) v(out3) v(out4) v(xdut.vg)
+
+ac dec 40 1 1g
+set runa = $curplot
+let oa = v(out4)
+let ga = v(xdut.vg)
+let na = v(dac4s)
+alter @iout[acmag] = 0
+alter @iport[acmag] = 1
+ac dec 40 1 1g
+let oa = {$runa}.oa
+let ga = {$runa}.ga
+let na = {$runa}.na
+let oc = v(out4)
+let gc = v(xdut.vg)
+let nc = v(dac4s)
+
+source $ROOT/benches/return_ratio.ngs
+source $ROOT/benches/crossing.ngs
+
+alter @iport[acmag] = 0
+alter @vsig[acmag] = 1
+ac lin 1 1 1
+let gain_db = db(v(out4) / v(xdut.vg))
+print gain_db
+.endc
+.end
