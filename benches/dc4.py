@@ -22,7 +22,7 @@ ORDER2_SAMPLES = 20
 ORDER2_POWER = (4, 16)
 # pair B counts as back once both its outputs stay within vcm +/- 0.3 V, as integrator 2 in the dc bench
 PAIR_B_RANGE = 0.3
-PAIR_B = {"v3": "v(xadc.xmod4.v3)", "v4": "v(xadc.xmod4.v4)"}
+PAIR_B = {"v3": "v(xadc.xmod.v3)", "v4": "v(xadc.xmod.v4)"}
 # the combiner's output lies within 2^4 / 2 codes of its input for e4 within half a code
 CODE_BOUND = 8.0
 

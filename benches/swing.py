@@ -18,9 +18,9 @@ SINE_START = converter.RESET_RELEASE + 0.5e-6
 # back (dc bench, four corners), so the two periods are read from 3.5 us after release
 WINDOW_START = converter.RESET_RELEASE + 3.5e-6
 WINDOW_STOP = WINDOW_START + 2 / FREQUENCY
-TRACES = {"v1": "v(xadc.xmod.v1)", "v2": "v(xadc.xmod.v2)"}
-# adc4 in order 4: pair B's integrators
-TRACES4 = {"v3": "v(xadc.xmod4.v3)", "v4": "v(xadc.xmod4.v4)"}
+TRACES = {"v1": "v(xadc.v1)", "v2": "v(xadc.v2)"}
+# adc4 in order 4: pair B's integrators, inside modulator4
+TRACES4 = {"v3": "v(xadc.xmod.v3)", "v4": "v(xadc.xmod.v4)"}
 
 
 def peak_to_peak(folder, vector):
