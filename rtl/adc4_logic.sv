@@ -23,11 +23,17 @@ module adc4_logic #(
     logic signed [16:0] code2;
     logic               code2_valid;
 
-    pair_a_logic #(.A1(A1), .N0(N0)) pair_a (.*, .code(code2), .code_valid(code2_valid));
+    logic               pwm2_n_running;
+
+    pair_a_logic #(.A1(A1), .N0(N0)) pair_a (.*, .pwm2_n(pwm2_n_running), .code(code2), .code_valid(code2_valid));
+
+    // DAC2c feeds pair B alone, so it idles with pair B. pair_b_off changes on the sample edge,
+    // where no pulse has an edge, so the gate cannot glitch.
+    assign pwm2_n = pwm2_n_running | pair_b_off;
 
     // mode through two flops, taken at the start of a sample
     // Pair B is parked in reset and in order 2, and its quantizers then read as code 0,
-    // so pwm3 and pwm4 stay low and pwm3_n high.
+    // so pwm3 and pwm4 stay low and pwm3_n high, as pwm2_n does.
     logic [1:0] order4_sync;
 
     always_ff @(posedge clk or negedge reset_sync) begin

@@ -150,9 +150,11 @@ module adc4_logic_tb;
             path_index[n] = word_weight[n] == 0 ? 0 : n == 0 ? 1 : path_index[n - 1] + 1;
     end
 
-    function automatic logic [1:0] code_at(input int loop, input int period);
+    // pwm lines in the order of the pulses below; pwm2_n (line 3) drives DAC2c, which serves
+    // pair B alone, so it idles while pair B is parked
+    function automatic logic [1:0] code_at(input int loop, input int period, input int line = -1);
         if (period < 0 || period >= SAMPLES) return 2'd0;
-        if (loop >= 2 && !pair_b_on(period)) return 2'd0;
+        if ((loop >= 2 || line == 3) && !pair_b_on(period)) return 2'd0;
         return recorded(loop, period);
     endfunction
 
@@ -210,7 +212,7 @@ module adc4_logic_tb;
             for (int line = 0; line < 7; line++) if (pulses[line] != pulses_before[line]) begin
                 logic [1:0] k;
                 longint due;
-                k = code_at(loop_of(line), period);
+                k = code_at(loop_of(line), period, line);
                 due = (pulses[line] ^ inverted(line)) ? (4 - k) * EIGHTH : (4 + k) * EIGHTH;
                 edges[line]++;
                 edge_checks++;
@@ -223,7 +225,7 @@ module adc4_logic_tb;
 
     always @(posedge sample_clk) if (run_case == 0 && period > 0 && period <= SAMPLES) begin
         for (int line = 0; line < 7; line++) begin
-            check(edges[line] == (code_at(loop_of(line), period - 1) == 2'd0 ? 0 : 2),
+            check(edges[line] == (code_at(loop_of(line), period - 1, line) == 2'd0 ? 0 : 2),
                   $sformatf("line %0d: %0d edges in period %0d", line, edges[line], period - 1));
             edges[line] = 0;
         end
@@ -258,7 +260,7 @@ module adc4_logic_tb;
             order4_code = pair_b_on(period);
             valid = 1'b0;
             for (int line = 0; line < 7; line++) begin
-                k = code_at(loop_of(line), period);
+                k = code_at(loop_of(line), period, line);
                 check(pulses[line] === ((slot >= 4 - k && slot < 4 + k) ^ inverted(line)), $sformatf("line %0d level in slot %0d", line, slot));
             end
             check(sample_clk === (slot < 4), $sformatf("sample_clk level in slot %0d", slot));
