@@ -7,8 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import converter  # noqa: E402
+from benches import blocks, converter  # noqa: E402
 from measure import sinc2  # noqa: E402
+from model import run as model  # noqa: E402
 
 HALF_SCALE = 0.2
 TOP = converter.ADC4
@@ -124,6 +125,17 @@ def main():
     for name, figures in (("plus", plus), ("minus", minus)):
         for key, value in figures.items():
             print(f"{key}_{name} = {value:.5g}" if isinstance(value, float) else f"{key}_{name} = {int(value)}")
+
+    # the model at the same corner, on block runs of its own, over the same codes
+    parameters = blocks.parameters(where)
+    parameters.update(blocks.pair_b_parameters(where, parameters))
+    differences = []
+    for name, offset, figures in (("plus", HALF_SCALE, plus), ("minus", -HALF_SCALE, minus)):
+        codes = model.run(where["folder"] / "model" / name, parameters, sinc2.SETTLE + sinc2.COUNT, dc=offset, order4=1)
+        average = sinc2.average(codes["y"])
+        differences.append(100 * (average - figures["average"]) / sinc2.FULL_SCALE_CODES)
+        print(f"model_average_{name} = {average:.5f}")
+    print(f"model_error_pct = {abs(sinc2.worst(differences)):.4f}")
     print(f"error_pct = {abs(sinc2.worst([plus['error'], minus['error']])):.4f}")
     print(f"power4_mw = {max(plus['power4'], minus['power4']):.4f}")
     print(f"power2_mw = {plus['power2']:.4f}")
