@@ -31,6 +31,8 @@ class Top:
     code_bits: int
     controls: tuple
     ready: bool = False
+    # the d_cosim model that the top level names
+    logic: str = "logic"
 
     @property
     def code_nodes(self):
@@ -44,7 +46,7 @@ class Top:
 ADC = Top("adc", ("quantizer.spice", "timer.spice", "modulator.spice", "adc.spice"),
           ROOT / "build/rtl/adc_logic_cosim.vvp", 17, ("plain",))
 ADC4 = Top("adc4", ("quantizer.spice", "timer.spice", "modulator.spice", "modulator4.spice", "adc4.spice"),
-           ROOT / "build/rtl/adc4_logic_cosim.vvp", 20, ("plain", "order4"), ready=True)
+           ROOT / "build/rtl/adc4_logic_cosim.vvp", 20, ("plain", "order4"), ready=True, logic="logic4")
 
 # the second-order names that the benches of adc read
 LEVELS = ADC.levels
@@ -104,7 +106,7 @@ def deck(where, source, stop, saved=(), title="whole converter", plain=False, to
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
         *(f'.include "{ROOT / "spice" / level}"' for level in top.levels),
-        '.model logic d_cosim(simulation="ivlng" sim_args=["./logic.vvp"] delay=100p)',
+        f'.model {top.logic} d_cosim(simulation="ivlng" sim_args=["./logic.vvp"] delay=100p)',
         # ngspice drops trtol to 1 when xspice devices are present, which only shortens the steps
         # between the logic's edges, and those are breakpoints anyway. klu gave the same codes as
         # sparse in seven eighths of the time.

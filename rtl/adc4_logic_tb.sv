@@ -422,8 +422,11 @@ module adc4_logic_tb;
         first_weight(2, 1'b0, 1'b1, -1);
         first_weight(3, 1'b0, 1'b0, 2);
 
-        $display("unit words = %0d, of which saturated = %0d", unit_words, unit_saturated);
-        $display("order-4 words = %0d, order-2 words = %0d, pulse edges = %0d", order4_words, order2_words, edge_checks);
+        $display("unit_words = %0d", unit_words);
+        $display("unit_saturated = %0d", unit_saturated);
+        $display("order4_words = %0d", order4_words);
+        $display("order2_words = %0d", order2_words);
+        $display("pulse_edges = %0d", edge_checks);
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);
