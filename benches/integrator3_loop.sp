@@ -11,7 +11,7 @@ rsrc vsrc vin 1k
 
 xbias vdd 0 ib1 ib2 bias
 vpd pd 0 0
-xbiasb vdd 0 pd ib3 ib4 bias_b
+xbiasb vdd 0 pd ib3 ib4 parkout bias_b
 
 * static dac drivers
 vdrive drive 0 0

@@ -4,7 +4,7 @@ vdda vdda 0 {vdd}
 vcm vcm 0 {vcm}
 
 vpd pd 0 0
-xbias vdd 0 pd ib3 ib4 bias_b
+xbias vdd 0 pd ib3 ib4 parkout bias_b
 vsense ib3 ibias 0
 
 * in unity feedback at vcm, loaded like integrator3: ra4 into a virtual ground at vcm

@@ -23,7 +23,8 @@ xladder vrefp vrefn 0 t9 t11 t12 t13 t15 ladder
 
 * order 4 off until release. Afterwards the bias, the latches and the dacs run while
 * the park switches stay closed, because an open integrator drifts to a rail without
-* the logic that closes its loop. The amplifiers then run as followers at vcm, near
+* the logic that closes its loop, so the park output of the bias cell is left open and
+* a source holds the switches. The amplifiers then run as followers at vcm, near
 * their quiescent current.
 vpairboff pairboff 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
 vparkin parkin 0 {vdd}
@@ -31,16 +32,20 @@ xbufpd pairboff 0 0 vddb vddb pd sky130_fd_sc_hd__buf_2
 xbufpark parkin 0 0 vddb vddb park sky130_fd_sc_hd__buf_2
 cpd pd 0 20f
 cpark park 0 20f
-xbiasb vddb 0 pd ib3 ib4 bias_b
+xbiasb vddb 0 pd ib3 ib4 parkout bias_b
+cparkout parkout 0 30f
 
-* codes 1 and 2 on alternate periods, pulses centred in the period, from release on.
-* The logic holds every pwm output still while pair B is off.
+* codes 1 and 2 on alternate periods, pulses centred in the period. pwm2n follows
+* pair A's code throughout, and the others start at release, because the logic holds
+* pair B's own pwm outputs still while it is off.
 vsclk sclk 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 vpwm pwm 0 pwl(0 0 {period/4} 0 {period/4 + 100p} {vdd} {3*period/4} {vdd} {3*period/4 + 100p} 0
 + {11*period/8} 0 {11*period/8 + 100p} {vdd} {13*period/8} {vdd} {13*period/8 + 100p} 0 {2*period} 0) r=0 td={release}
 vpwmn pwmn 0 pwl(0 {vdd} {period/4} {vdd} {period/4 + 100p} 0 {3*period/4} 0 {3*period/4 + 100p} {vdd}
 + {11*period/8} {vdd} {11*period/8 + 100p} 0 {13*period/8} 0 {13*period/8 + 100p} {vdd} {2*period} {vdd}) r=0 td={release}
-xbufpwm2n pwmn 0 0 vddb vddb drive2c sky130_fd_sc_hd__buf_4
+vpwm2n pwm2n 0 pwl(0 {vdd} {period/4} {vdd} {period/4 + 100p} 0 {3*period/4} 0 {3*period/4 + 100p} {vdd}
++ {11*period/8} {vdd} {11*period/8 + 100p} 0 {13*period/8} 0 {13*period/8 + 100p} {vdd} {2*period} {vdd}) r=0
+xgatepwm2n pwm2n pd 0 0 vddb vddb drive2c sky130_fd_sc_hd__or2_4
 xbufpwm3 pwm 0 0 vddb vddb drive3 sky130_fd_sc_hd__buf_4
 xbufpwm3n pwmn 0 0 vddb vddb drive3c sky130_fd_sc_hd__buf_4
 xbufpwm4 pwm 0 0 vddb vddb drive4 sky130_fd_sc_hd__buf_4

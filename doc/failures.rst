@@ -468,3 +468,11 @@ Loop bench railed integrator 4
    static drivers. Their resistors then carried 0.35 uA into integrator 3's virtual ground,
    which the servo balanced with out3 at 0.59 V, and out4 went to the rail, so no crossing was
    found. Every dac port of integrators 3 and 4 now reaches its driver through the servo.
+
+Pair B ran to the rails at release
+   In a transient of adc4 at tt (order 4 from reset, half-scale input), pair B sat near 1.0 V
+   while parked, because its amplifiers were off and each output followed the resistor network
+   at its virtual ground. When pairboff fell, the park switches opened while the bias was still
+   starting, and integrator 3 went to 0 V and integrator 4 to 1.8 V within 0.5 us. Integrator 3
+   came back after 30 samples and integrator 4 after 40, past the 32 of the mode change. bias_b
+   now drives park itself and lets the switches go about 0.5 us after its current is up.

@@ -183,11 +183,16 @@ Pair B powered down
 
 With pd high, ``bias_b`` lifts pgate to vdd, holds its core and start-up off and pulls both
 current outputs to vss, so the mirrors of each ``opamp_b`` stop and none of its gates floats
-(the 0.2 uA start-up trickle of the vbn stack stays). The park switch across C3 and C4 holds each
-output at its virtual ground. Bench ``pair_b_off`` (``signoff sim signoff/adc4.toml pair_b_off
---corner C``, schematic) runs pair B on its own supply and dac rails: parked for 2 us with every
-pwm input still, then with the bias, the latch clock and codes 1 and 2 on alternate periods,
-the integrators still parked because an open integrator drifts to a rail without the logic.
+(the 0.2 uA start-up trickle of the vbn stack stays). Its park output drives the switch across
+C3 and C4. park rises with pd, and falls once a third mirror output of the core has charged a
+2 pF plate to the threshold of an inverter, about 0.5 us after the current is up, so each
+integrator restarts from vcm as a follower with its amplifier running. Bench ``pair_b_off`` (``signoff sim signoff/adc4.toml pair_b_off
+--corner C``, schematic) runs pair B on its own supply and dac rails: parked for 2 us, then with
+the bias, the latch clock and codes 1 and 2 on alternate periods, the integrators still parked
+because an open integrator drifts to a rail without the logic. pwm2n follows pair A's code
+throughout, as the logic drives it in order 2, and reaches the DAC2c driver through an OR gate
+with park (``spice/modulator4.spice``), while the logic holds pwm3, pwm3n and pwm4 still. The
+latch clock of pair B passes a gate on park as well.
 
 ==============================================  ========  ========  ========  ========
 Figure                                          tt        ss_hot    ss_cold   ff_cold

@@ -6,12 +6,13 @@
 xmod vdd vss vin vcm vrefp vrefn sclk pwm1 pwm1n pwm2 q1lo q1mid q1hi q2lo q2mid q2hi
 + tclock tdischarge tdither tchop tlow thigh v1 v2 dac1c t11 t12 t13 modulator
 
-* park and power-down of pair B, wire estimate
-xbufpark pairboff vss vss vdd vdd park sky130_fd_sc_hd__buf_2
+* power-down of pair B, wire estimates
+* The bias cell lets the park switches go only once its current has flowed for about
+* 0.5 us, because an integrator released before its amplifier is up runs to a rail.
+xbufpd pairboff vss vss vdd vdd pd sky130_fd_sc_hd__buf_2
+cpd pd vss 10f
+xbiasb vdd vss pd ib3 ib4 park bias_b
 cpark park vss 30f
-
-* bias
-xbiasb vdd vss park ib3 ib4 bias_b
 
 * integrators
 xint3 vdd vss v2 v1 vin dac2c dac1c dac3 vcm vrefn park v3 ib3 integrator3
@@ -42,7 +43,9 @@ cq4hi q4hi vss 10f
 
 * feedback dacs
 * dac3 and dac4 invert as dac1 and dac2 do. dac2c and dac3c sit at vrefp during a pulse.
-xbufpwm2n pwm2n vss vss vdd vdd drive2c sky130_fd_sc_hd__buf_4
+* pwm2n follows pair A's code in order 2 as well, so its gate holds dac2c at vrefn
+* while pair B is parked, which keeps the dac rails from charging its resistors each period.
+xgatepwm2n pwm2n park vss vss vdd vdd drive2c sky130_fd_sc_hd__or2_4
 xbufpwm3 pwm3 vss vss vdd vdd drive3 sky130_fd_sc_hd__buf_4
 xbufpwm3n pwm3n vss vss vdd vdd drive3c sky130_fd_sc_hd__buf_4
 xbufpwm4 pwm4 vss vss vdd vdd drive4 sky130_fd_sc_hd__buf_4

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -470 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -440 0 0 {name=p3 lab=pd}
 C {devices/opin.sym} -340 -410 0 0 {name=p4 lab=ibias3}
 C {devices/opin.sym} -340 -380 0 0 {name=p5 lab=ibias4}
+C {devices/opin.sym} -340 -350 0 0 {name=p6 lab=park}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3
 W=10.68
 L=4
@@ -342,43 +343,131 @@ C {devices/lab_pin.sym} 2420 630 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l70 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {as MS4} 2530 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -300 0 0 {name=M11
+W=10.68
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -330 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 -270 0 1 {name=l73 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 2980 -300 0 0 {name=l74 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 3020 -300 0 1 {name=l75 sig_type=std_logic lab=vdd}
+T {as M5, charges CD once the core carries its current} 3130 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=CD model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -30 0 1 {name=l76 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 3000 30 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {2 pF, park falls about 0.5 us after the bias current is up, so the amplifiers are alive before the integrators let go} 3040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=MS6
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 370 0 1 {name=l78 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 3020 430 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2980 400 0 0 {name=l80 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3020 400 0 1 {name=l81 sig_type=std_logic lab=vss}
+T {power-down: empties CD, so park rises with pd} 3130 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=MI3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -330 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 -270 0 1 {name=l83 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l84 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 3620 -300 0 1 {name=l85 sig_type=std_logic lab=vdd}
+T {park inverter, high while CD is low} 3730 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MI4
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -30 0 1 {name=l86 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 3620 30 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l88 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 3620 0 0 1 {name=l89 sig_type=std_logic lab=vss}
+T {park inverter} 3730 -20 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 300 0 0 {name=C1
 m=1
 value=10f
 footprint=1206
 device="wire estimate"}
-C {devices/lab_pin.sym} 1200 270 0 1 {name=l72 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1200 330 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 270 0 1 {name=l90 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1200 330 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {wire estimate} 1230 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 300 0 0 {name=C2
 m=1
 value=5f
 footprint=1206
 device="wire estimate"}
-C {devices/lab_pin.sym} 1400 270 0 1 {name=l74 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 1400 330 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 270 0 1 {name=l92 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 1400 330 0 1 {name=l93 sig_type=std_logic lab=vss}
 T {wire estimate} 1430 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 500 0 0 {name=C3
 m=1
 value=50f
 footprint=1206
 device="wire estimate"}
-C {devices/lab_pin.sym} 1200 470 0 1 {name=l76 sig_type=std_logic lab=ibias3}
-C {devices/lab_pin.sym} 1200 530 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 470 0 1 {name=l94 sig_type=std_logic lab=ibias3}
+C {devices/lab_pin.sym} 1200 530 0 1 {name=l95 sig_type=std_logic lab=vss}
 T {wire estimate} 1230 490 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 500 0 0 {name=C4
 m=1
 value=50f
 footprint=1206
 device="wire estimate"}
-C {devices/lab_pin.sym} 1400 470 0 1 {name=l78 sig_type=std_logic lab=ibias4}
-C {devices/lab_pin.sym} 1400 530 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 470 0 1 {name=l96 sig_type=std_logic lab=ibias4}
+C {devices/lab_pin.sym} 1400 530 0 1 {name=l97 sig_type=std_logic lab=vss}
 T {wire estimate} 1430 490 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 700 0 0 {name=C5
 m=1
 value=5f
 footprint=1206
 device="wire estimate"}
-C {devices/lab_pin.sym} 1400 670 0 1 {name=l80 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 1400 730 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1400 670 0 1 {name=l98 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1400 730 0 1 {name=l99 sig_type=std_logic lab=vss}
 T {wire estimate} 1430 690 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 700 0 0 {name=C6
+m=1
+value=5f
+footprint=1206
+device="wire estimate"}
+C {devices/lab_pin.sym} 1600 670 0 1 {name=l100 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 1600 730 0 1 {name=l101 sig_type=std_logic lab=vss}
+T {wire estimate} 1630 690 0 0 0.2 0.2 {}

@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} -620 300 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {163 k, s3 = 1 on the mean of v2, rd3 / 6} -560 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 300 0 0 {name=RX3
 W=0.35
-L=2316.5
+L=2318.2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -66,14 +66,14 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {2.36 M, removes k2, complementary dac2} 40 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RK3
 W=0.35
-L=5885.4
+L=5874.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 270 0 1 {name=l19 sig_type=std_logic lab=dac1c}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l20 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {5.86 M, removes k1, on the dac1c driver} 240 280 0 0 0.2 0.2 {}
+T {5.84 M, removes k1, on the dac1c driver} 240 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RD3
 W=1
 L=3009.8
@@ -86,14 +86,14 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {980 k, ten times rd1, as wide as ra3 so that s3 matches} 440 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=ROFF3
 W=0.35
-L=7800.0
+L=7808.9
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 270 0 1 {name=l25 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 600 330 0 1 {name=l26 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {7.76 M, re-centering} 640 280 0 0 0.2 0.2 {}
+T {7.77 M, re-centering} 640 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C3 model=cap_mim_m3_1 W=22.24 L=22.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 270 0 1 {name=l28 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l29 sig_type=std_logic lab=out}

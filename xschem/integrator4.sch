@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} -420 300 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {338 k, removes the pair-B input} -360 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 300 0 0 {name=RX4
 W=0.35
-L=3207.2
+L=3210.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {11.5 M, removes k2} 440 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RK4
 W=0.35
-L=12187.2
+L=12139.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -108,14 +108,14 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {980 k, ten times rd1} 840 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=ROFF4
 W=0.35
-L=8797.5
+L=8808.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1000 270 0 1 {name=l31 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1000 330 0 1 {name=l32 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {8.75 M, re-centering} 1040 280 0 0 0.2 0.2 {}
+T {8.76 M, re-centering} 1040 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C4 model=cap_mim_m3_1 W=22.12 L=22.12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l34 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l35 sig_type=std_logic lab=out}
