@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import blocks, converter  # noqa: E402
-from benches.sine import SETTLE, plot  # noqa: E402
+from benches.sine import SETTLE, plot, weight_range  # noqa: E402
 from measure.sndr import coherent_frequency, sndr_db  # noqa: E402
 from model import run as model  # noqa: E402
 
@@ -37,7 +37,9 @@ def main():
     plot([(f"model, {figure:.1f} dB", record)], args.out / f"model_spectrum_{where['name']}.png",
          f"{where['name']}, {args.dbfs:g} dBFS at {frequency / 1e3:.1f} kHz, {args.count} codes, model from block runs")
     print(f"frequency_khz = {frequency / 1e3:.3f}")
-    print(f"weight = {codes['weight'][-1]:.5f}")
+    lowest, highest = weight_range(codes["weight"][SETTLE:], "model")
+    print(f"weight_min = {lowest:.5f}")
+    print(f"weight_max = {highest:.5f}")
     print(f"model_sndr_db = {figure:.2f}")
 
 

@@ -16,6 +16,18 @@ SETTLE = 2200
 FULL_SCALE_CODES = 0.4 * 1.07 / 0.3
 
 
+def weight_range(weights, source):
+    """Lowest and highest weight of a record. The logic moves w by one step of its word after
+    each average of the timer, so a record may hold single steps but no larger move."""
+    from model import run as model
+
+    weights = np.asarray(weights, dtype=float)
+    if len(weights) and np.any(np.abs(np.diff(weights)) > 1.0001 / model.FRACTION):
+        raise converter.RunFailed(f"the {source} record's weight moves by more than 1/{model.FRACTION} at once "
+                                  f"(from {weights.min():.5f} to {weights.max():.5f})")
+    return float(weights.min()), float(weights.max())
+
+
 def plot(records, path, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -47,14 +59,13 @@ def transistors(where, frequency, amplitude, count, out):
     record, weights = codes[SETTLE:SETTLE + count], weights[SETTLE:SETTLE + count]
     if len(record) < count:
         raise converter.RunFailed(f"{len(record)} codes after settling, {count} asked for")
-    if np.ptp(weights):
-        raise converter.RunFailed(f"the weight moves from {weights.min():.4f} to {weights.max():.4f} within the record")
+    weight_range(weights, "transistor")
     np.savetxt(out / f"codes_{where['name']}.txt", np.column_stack([record, weights]), fmt="%.8f",
                header="y weight, transistors")
     for name, value in converter.statistics(folder).items():
         print(f"{name} = {value}")
     print(f"cpu_s = {cpu:.1f}")
-    return record, float(weights[0])
+    return record, weights
 
 
 def main():
@@ -73,9 +84,9 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     if args.model_only:
         saved = np.loadtxt(args.out / f"codes_{where['name']}.txt")
-        record, weight = saved[:, 0], float(saved[0, 1])
+        record, weights = saved[:, 0], saved[:, 1]
     else:
-        record, weight = transistors(where, frequency, amplitude, args.count, args.out)
+        record, weights = transistors(where, frequency, amplitude, args.count, args.out)
 
     # imported here, so that a transistor record is saved whatever the model's state
     from benches import blocks
@@ -92,8 +103,10 @@ def main():
     plot([(f"transistors, {figures['transistors']:.1f} dB", record), (f"model, {figures['model']:.1f} dB", modelled)],
          args.out / f"spectrum_{where['name']}.png",
          f"{where['name']}, {args.dbfs:g} dBFS at {frequency / 1e3:.1f} kHz, {args.count} codes, integrator1 extracted")
-    print(f"weight = {weight:.5f}")
-    print(f"model_weight = {codes['weight'][-1]:.5f}")
+    for label, values in (("", weights), ("model_", codes["weight"][SETTLE:])):
+        lowest, highest = weight_range(values, label.rstrip("_") or "transistor")
+        print(f"{label}weight_min = {lowest:.5f}")
+        print(f"{label}weight_max = {highest:.5f}")
     print(f"sndr_db = {figures['transistors']:.2f}")
     print(f"model_sndr_db = {figures['model']:.2f}")
     # harmonics up to fs/2; those above 192 kHz sit in the shaped noise and read its level

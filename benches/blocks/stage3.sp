@@ -12,7 +12,7 @@ rcm cm vcm 10
 
 xbias vdd 0 ib1 ib2 bias
 vpd pd 0 0
-xbiasb vdd 0 pd ib3 ib4 bias_b
+xbiasb vdd 0 pd ib3 ib4 parkout bias_b
 
 * input through the nominal source
 vsignal signal 0 {vcm} ac 0
