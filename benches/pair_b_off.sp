@@ -35,9 +35,9 @@ cpark park 0 20f
 xbiasb vddb 0 pd ib3 ib4 parkout bias_b
 cparkout parkout 0 30f
 
-* codes 1 and 2 on alternate periods, pulses centred in the period. pwm2n follows
-* pair A's code throughout, and the others start at release, because the logic holds
-* pair B's own pwm outputs still while it is off.
+* codes 1 and 2 on alternate periods, pulses centred in the period. pwm2n runs
+* throughout, so that its gate alone holds dac2c while pair B is off; the others start at
+* release, as the logic holds them still while pairboff is high.
 vsclk sclk 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 vpwm pwm 0 pwl(0 0 {period/4} 0 {period/4 + 100p} {vdd} {3*period/4} {vdd} {3*period/4 + 100p} 0
 + {11*period/8} 0 {11*period/8 + 100p} {vdd} {13*period/8} {vdd} {13*period/8 + 100p} 0 {2*period} 0) r=0 td={release}

@@ -509,3 +509,16 @@ Pair B ran to the rails at release
    starting, and integrator 3 went to 0 V and integrator 4 to 1.8 V within 0.5 us. Integrator 3
    came back after 30 samples and integrator 4 after 40, past the 32 of the mode change. bias_b
    now drives park itself and lets the switches go about 0.5 us after its current is up.
+
+Verilator stopped on the model's port table
+   The first two-pair model looked each driver up by name inside the loop that connects the
+   integrators' inputs, and Verilator 5.046 stopped with an internal error while scheduling it.
+   A small function, connect, now takes the column, the driver and its name, so that no string
+   lookup sits inline in that loop, and the port arrays are sized to the largest integrator
+   (seven inputs).
+
+DAC2c charged its resistors in order 2
+   pwm2_n first followed pair A's code in both orders. In order 2 the DAC2c driver then
+   switched every period into integrator 3's parked resistors and drew current from the dac
+   rails. The logic holds pwm2_n high while pair_b_off is high, and modulator4 gates it with
+   park as well, since park falls about 0.5 us after pair_b_off.

@@ -189,9 +189,11 @@ C3 and C4. park rises with pd, and falls once a third mirror output of the core 
 integrator restarts from vcm as a follower with its amplifier running. Bench ``pair_b_off`` (``signoff sim signoff/adc4.toml pair_b_off
 --corner C``, schematic) runs pair B on its own supply and dac rails: parked for 2 us, then with
 the bias, the latch clock and codes 1 and 2 on alternate periods, the integrators still parked
-because an open integrator drifts to a rail without the logic. pwm2n follows pair A's code
-throughout, as the logic drives it in order 2, and reaches the DAC2c driver through an OR gate
-with park (``spice/modulator4.spice``), while the logic holds pwm3, pwm3n and pwm4 still. The
+because an open integrator drifts to a rail without the logic. The logic holds pwm2n high
+while pairboff is high, and modulator4 passes it through an OR gate with park on its way to the
+DAC2c driver (``spice/modulator4.spice``), which holds the driver until park falls. The deck
+drives pwm2n with codes all the same, so that its gate alone holds DAC2c, and holds pwm3,
+pwm3n and pwm4 still. The
 latch clock of pair B passes a gate on park as well.
 
 ==============================================  ========  ========  ========  ========
