@@ -123,9 +123,13 @@ def loop_figures(folder, stage, ports):
     low = converter.table(folder / "low.txt", ["out"])
     high = converter.table(folder / "high.txt", ["out"])
     low, high = blocks.output_limits(np.concatenate([low["time"], high["time"]]), np.concatenate([low["out"], high["out"]]))
+    try:
+        ugb = blocks.unity_gain_frequency(loop["time"], loop["gdb"])
+    except ValueError as error:
+        raise converter.RunFailed(f"{folder / 'loop.txt'}: {error}") from None
     return {
         f"gain{stage}": blocks.dc_gain(gain[0], gain[1]),
-        f"ugb{stage}": blocks.unity_gain_frequency(loop["time"], loop["gdb"]),
+        f"ugb{stage}": ugb,
         f"c{stage}": blocks.capacitance(sum(capacitor[2:]), capacitor[1], capacitor[0], point[0][0]),
         "out_low": low,
         "out_high": high,

@@ -56,23 +56,37 @@ save out1 out2 vin vsrc dac1s xdut.vg
 op
 print v(out1) v(out2) v(xdut.vg)
 
-ac dec 40 1 1g
-set runa = $curplot
-let oa = v(out1)
-let ga = v(xdut.vg)
-let na = v(dac1s)
-alter @iout[acmag] = 0
-alter @iport[acmag] = 1
-ac dec 40 1 1g
-let oa = {$runa}.oa
-let ga = {$runa}.ga
-let na = {$runa}.na
-let oc = v(out1)
-let gc = v(xdut.vg)
-let nc = v(dac1s)
-
+* Loop gain from two shunt injections, in two bands, with the falling crossing searched in
+* the upper one. Above 1 MHz the servo capacitors drop to 1 uF: at 1 F their admittance
+* reaches 6e9 S at 1 GHz beside port conductances of 1e-5 S and less, and the port
+* injection's response above about 50 MHz was rounding noise. At 1 uF the ports still reach
+* their drivers through less than 0.2 Ohm. The upper band starts one grid step above 1 MHz.
+set wr_vecnames
+set wr_singlescale
+set band_out = out1 band_ground = xdut.vg band_port = dac1s
+set band_start = 1 band_stop = 1meg
+source $ROOT/benches/loop_band.ngs
 source $ROOT/benches/return_ratio.ngs
+wrdata loop.txt gdb
+alter csv1 1u
+alter csv2 1u
+alter csv3 1u
+alter csv4 1u
+alter csv5 1u
+set band_start = 1.0592537252meg band_stop = 1g
+source $ROOT/benches/loop_band.ngs
+source $ROOT/benches/return_ratio.ngs
+set appendwrite
+unset wr_vecnames
+wrdata loop.txt gdb
+unset appendwrite
+set wr_vecnames
 source $ROOT/benches/crossing.ngs
+alter csv1 1
+alter csv2 1
+alter csv3 1
+alter csv4 1
+alter csv5 1
 
 alter @iport[acmag] = 0
 alter @vsig[acmag] = 1

@@ -83,23 +83,55 @@ save out1 out2 out3 out4 vin dac4s xdut.vg
 op
 print v(out2) v(out3) v(out4) v(xdut.vg)
 
-ac dec 40 1 1g
-set runa = $curplot
-let oa = v(out4)
-let ga = v(xdut.vg)
-let na = v(dac4s)
-alter @iout[acmag] = 0
-alter @iport[acmag] = 1
-ac dec 40 1 1g
-let oa = {$runa}.oa
-let ga = {$runa}.ga
-let na = {$runa}.na
-let oc = v(out4)
-let gc = v(xdut.vg)
-let nc = v(dac4s)
-
+* Loop gain from two shunt injections, in two bands, with the falling crossing searched in
+* the upper one. Above 1 MHz the servo capacitors drop to 1 uF: at 1 F their admittance
+* reaches 6e9 S at 1 GHz beside port conductances of 1e-5 S and less, and the port
+* injection's response above about 50 MHz was rounding noise. At 1 uF the ports still reach
+* their drivers through less than 0.2 Ohm. The upper band starts one grid step above 1 MHz.
+set wr_vecnames
+set wr_singlescale
+set band_out = out4 band_ground = xdut.vg band_port = dac4s
+set band_start = 1 band_stop = 1meg
+source $ROOT/benches/loop_band.ngs
 source $ROOT/benches/return_ratio.ngs
+wrdata loop.txt gdb
+alter csv1 1u
+alter csv2 1u
+alter csv3 1u
+alter csv4 1u
+alter csv5 1u
+alter csv6 1u
+alter csv12 1u
+alter csv7 1u
+alter csv8 1u
+alter csv9 1u
+alter csv13 1u
+alter csv14 1u
+alter csv10 1u
+alter csv11 1u
+set band_start = 1.0592537252meg band_stop = 1g
+source $ROOT/benches/loop_band.ngs
+source $ROOT/benches/return_ratio.ngs
+set appendwrite
+unset wr_vecnames
+wrdata loop.txt gdb
+unset appendwrite
+set wr_vecnames
 source $ROOT/benches/crossing.ngs
+alter csv1 1
+alter csv2 1
+alter csv3 1
+alter csv4 1
+alter csv5 1
+alter csv6 1
+alter csv12 1
+alter csv7 1
+alter csv8 1
+alter csv9 1
+alter csv13 1
+alter csv14 1
+alter csv10 1
+alter csv11 1
 
 alter @iport[acmag] = 0
 alter @vsig[acmag] = 1

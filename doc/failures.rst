@@ -315,6 +315,23 @@ DAC transient stopped with "timestep too small"
    The DC servo of 1e12 H and 1 F made the DAC driver's transient fail at 1e-18 s. A servo of
    1 H and 1 uF works.
 
+Stage-1 loop gain held near 0 dB up to 1 GHz in mismatch sample 11
+   The stage-1 block run of sample 11 (bench mismatch) read a loop gain that stopped falling
+   above 70 MHz and stayed within 2 dB of 0 dB up to 1 GHz, so ugb1 came out at 814 MHz and the
+   weight error at +1.96 %. The operating point and both injections were sound; the port
+   injection's response was rounding. The servo's 1 F capacitors reach 6e9 S at 1 GHz beside
+   port conductances of 1e-5 S and less, and a change of 1e-4 in one of them moved the 1 GHz
+   point from +1.8 to -42.6 dB. The sample's mismatch only decided where the rounding fell. At
+   tt the old stage-3 and stage-4 decks (with bias_b's new park output wired) fell through 0 dB
+   2 and 26 times. Every loop deck now sweeps in two bands and drops the servo capacitors to
+   1 uF above 1 MHz, where the same change moves no point of stage 1 by more than 0.004 dB. The
+   stage-4 deck also runs its lower band at 1 mF, because at 1 F its loop gain between 20 Hz
+   and 40 kHz moved by up to 20 dB. At 1 mF that band still moves by up to 5 dB near 4 kHz, at
+   about -25 dB, and stays below -8 dB up to 10 kHz. The block runs refuse a loop gain that falls
+   through 0 dB more than once or reads above -20 dB at 1 GHz. At tt the loop benches of
+   integrators 1 to 3 give the same UGB and phase margin as before within 1e-6, and sample 11
+   reads ugb1 = 56.7 MHz (schematic block runs on the extracted integrator 1).
+
 Benches
 -------
 

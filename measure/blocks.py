@@ -11,11 +11,16 @@ def _finite(*values):
             raise ValueError("an input is not a finite number")
 
 
-def unity_gain_frequency(frequency, gain_db):
-    """Last falling 0 dB crossing of a loop gain in dB, interpolated on a log frequency axis.
+# highest loop gain accepted at the top of the sweep
+TOP_DB = -20.0
 
-    A loop with an integrator also rises through 0 dB at low frequency, so the search runs
-    from the high end.
+
+def unity_gain_frequency(frequency, gain_db):
+    """The one falling 0 dB crossing of a loop gain in dB, interpolated on a log frequency axis.
+
+    A loop with an integrator also rises through 0 dB at low frequency, which is allowed. A
+    second falling crossing, or a gain above TOP_DB at the last point, means that the loop
+    gain was not measured, and the table is refused.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
@@ -27,7 +32,12 @@ def unity_gain_frequency(frequency, gain_db):
     falling = np.flatnonzero((gain_db[:-1] >= 0) & (gain_db[1:] < 0))
     if not len(falling):
         raise ValueError("the loop gain has no falling 0 dB crossing")
-    above = falling[-1]
+    if len(falling) > 1:
+        raise ValueError(f"the loop gain falls through 0 dB {len(falling)} times, between "
+                         f"{frequency[falling[0]]:.3g} and {frequency[falling[-1] + 1]:.3g} Hz")
+    if gain_db[-1] > TOP_DB:
+        raise ValueError(f"the loop gain reads {gain_db[-1]:.1f} dB at {frequency[-1]:.3g} Hz, above {TOP_DB:g} dB")
+    above = falling[0]
     fraction = gain_db[above] / (gain_db[above] - gain_db[above + 1])
     return float(frequency[above] * (frequency[above + 1] / frequency[above]) ** fraction)
 

@@ -25,6 +25,34 @@ def test_loop_with_an_integrator_takes_the_falling_crossing():
     assert result == pytest.approx(6e7, rel=2e-3)
 
 
+def integrator_loop_db():
+    # rises through 0 dB near 10 Hz, falls through it near 60 MHz and reads -24 dB at 1 GHz
+    loop = 1e4 * (1j * FREQUENCY / 1e5) / (1 + 1j * FREQUENCY / 1e5) / (1 + 1j * FREQUENCY / 6e3)
+    return 20 * np.log10(abs(loop))
+
+
+def test_loop_well_below_unity_at_the_top_passes():
+    gain = integrator_loop_db()
+    assert gain[-1] < blocks.TOP_DB
+    assert blocks.unity_gain_frequency(FREQUENCY, gain) == pytest.approx(6e7, rel=2e-3)
+
+
+def test_loop_that_stays_near_unity_at_the_top_fails():
+    # falls through 0 dB once, then holds at -1 dB up to 1 GHz
+    gain = np.maximum(integrator_loop_db(), -1.0)
+    with pytest.raises(ValueError, match="above -20 dB"):
+        blocks.unity_gain_frequency(FREQUENCY, gain)
+
+
+def test_loop_with_two_falling_crossings_fails():
+    # a 30 dB bump near 300 MHz lifts the gain back through 0 dB, and the top stays at -24 dB
+    bump = 30 * np.exp(-0.5 * ((np.log10(FREQUENCY) - np.log10(3e8)) / 0.08) ** 2)
+    gain = integrator_loop_db() + bump
+    assert gain[-1] < blocks.TOP_DB
+    with pytest.raises(ValueError, match="2 times"):
+        blocks.unity_gain_frequency(FREQUENCY, gain)
+
+
 def test_loop_below_unity_has_no_crossing():
     with pytest.raises(ValueError):
         blocks.unity_gain_frequency(FREQUENCY, 20 * np.log10(abs(single_pole(0.5, 1e6))))

@@ -67,23 +67,34 @@ wrdata step.txt v(vin) v(v1) v(dac1s) v(vrefn1s) v(xint1.vg) v(vcm) i(vsense_rin
 alter vstep dc = 0
 set wr_singlescale
 
-* loop gain from two shunt injections
-ac dec 40 1 1g
-set runa = $curplot
-let oa = v(v1)
-let ga = v(xint1.vg)
-let na = v(dac1s)
-alter @iout[acmag] = 0
-alter @iport[acmag] = 1
-ac dec 40 1 1g
-let oa = {$runa}.oa
-let ga = {$runa}.ga
-let na = {$runa}.na
-let oc = v(v1)
-let gc = v(xint1.vg)
-let nc = v(dac1s)
+* Loop gain from two shunt injections, in two bands. Above 1 MHz the servo capacitors drop
+* to 1 uF: at 1 F their admittance reaches 6e9 S at 1 GHz beside port conductances of 1e-5 S
+* and less, and the port injection's response above about 50 MHz was rounding noise. At 1 uF
+* the ports still reach their drivers through less than 0.2 Ohm. The upper band starts one
+* grid step above 1 MHz.
+set band_out = v1 band_ground = xint1.vg band_port = dac1s
+set band_start = 1 band_stop = 1meg
+source $ROOT/benches/loop_band.ngs
 source $ROOT/benches/return_ratio.ngs
 wrdata loop.txt gdb
+alter csv1 1u
+alter csv2 1u
+alter csv3 1u
+alter csv4 1u
+alter csv5 1u
+set band_start = 1.0592537252meg band_stop = 1g
+source $ROOT/benches/loop_band.ngs
+source $ROOT/benches/return_ratio.ngs
+set appendwrite
+unset wr_vecnames
+wrdata loop.txt gdb
+unset appendwrite
+set wr_vecnames
+alter csv1 1
+alter csv2 1
+alter csv3 1
+alter csv4 1
+alter csv5 1
 
 * gain at 1 Hz from the input
 alter @iport[acmag] = 0

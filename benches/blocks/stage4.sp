@@ -12,7 +12,7 @@ rcm cm vcm 10
 
 xbias vdd 0 ib1 ib2 bias
 vpd pd 0 0
-xbiasb vdd 0 pd ib3 ib4 bias_b
+xbiasb vdd 0 pd ib3 ib4 parkout bias_b
 
 * input through the nominal source
 vsignal signal 0 {vcm} ac 0
@@ -98,23 +98,68 @@ wrdata step.txt v(v3) v(v2) v(v1) v(vin) v(dac3c4s) v(dac2c4s) v(dac1c4s) v(dac4
 alter vstep dc = 0
 set wr_singlescale
 
-* loop gain from two shunt injections
-ac dec 40 1 1g
-set runa = $curplot
-let oa = v(v4)
-let ga = v(xint4.vg)
-let na = v(dac4s)
-alter @iout[acmag] = 0
-alter @iport[acmag] = 1
-ac dec 40 1 1g
-let oa = {$runa}.oa
-let ga = {$runa}.ga
-let na = {$runa}.na
-let oc = v(v4)
-let gc = v(xint4.vg)
-let nc = v(dac4s)
+* Loop gain from two shunt injections, in two bands. Above 1 MHz the servo capacitors drop
+* to 1 uF: at 1 F their admittance reaches 6e9 S at 1 GHz beside port conductances of 1e-5 S
+* and less, and the port injection's response above about 50 MHz was rounding noise. At 1 uF
+* the ports still reach their drivers through less than 0.2 Ohm. The upper band starts one
+* grid step above 1 MHz. In this deck the lower band runs at 1 mF, because at 1 F a change of
+* 1e-4 in the capacitors moved the loop gain between 20 Hz and 40 kHz by up to 20 dB at tt and
+* took it through 0 dB seven times.
+set band_out = v4 band_ground = xint4.vg band_port = dac4s
+alter csv1 1m
+alter csv2 1m
+alter csv3 1m
+alter csv4 1m
+alter csv5 1m
+alter csv6 1m
+alter csv7 1m
+alter csv8 1m
+alter csv9 1m
+alter csv10 1m
+alter csv11 1m
+alter csv12 1m
+alter csv13 1m
+alter csv14 1m
+set band_start = 1 band_stop = 1meg
+source $ROOT/benches/loop_band.ngs
 source $ROOT/benches/return_ratio.ngs
 wrdata loop.txt gdb
+alter csv1 1u
+alter csv2 1u
+alter csv3 1u
+alter csv4 1u
+alter csv5 1u
+alter csv6 1u
+alter csv7 1u
+alter csv8 1u
+alter csv9 1u
+alter csv10 1u
+alter csv11 1u
+alter csv12 1u
+alter csv13 1u
+alter csv14 1u
+set band_start = 1.0592537252meg band_stop = 1g
+source $ROOT/benches/loop_band.ngs
+source $ROOT/benches/return_ratio.ngs
+set appendwrite
+unset wr_vecnames
+wrdata loop.txt gdb
+unset appendwrite
+set wr_vecnames
+alter csv1 1
+alter csv2 1
+alter csv3 1
+alter csv4 1
+alter csv5 1
+alter csv6 1
+alter csv7 1
+alter csv8 1
+alter csv9 1
+alter csv10 1
+alter csv11 1
+alter csv12 1
+alter csv13 1
+alter csv14 1
 
 * gain at 1 Hz from the input
 alter @iport[acmag] = 0
