@@ -44,7 +44,21 @@ let gph = 180 / pi * cph(loop)
 source $ROOT/benches/crossing.ngs
 let found_rising = crossing_found
 
-if found_two > 0 and found_rising = 0
+* the first loop with a floor of -1 dB from 20 MHz up, as a loop solved with rounding noise
+* at the top, and with a resonance at 200 MHz that crosses 0 dB twice more: neither may give a figure
+let first = gain * s / ((1 + s / (2 * pi * fa)) * (1 + s / (2 * pi * fb)) * (1 + s / (2 * pi * fd)))
+let loop = first + 0.89
+let gdb = db(loop)
+let gph = 180 / pi * cph(loop)
+source $ROOT/benches/crossing.ngs
+let found_floor = crossing_found
+let loop = first + 3 * (s / (20 * pi * 200e6)) / (1 + s / (20 * pi * 200e6) + (s / (2 * pi * 200e6))^2)
+let gdb = db(loop)
+let gph = 180 / pi * cph(loop)
+source $ROOT/benches/crossing.ngs
+let found_second = crossing_found
+
+if found_two > 0 and found_rising = 0 and found_floor = 0 and found_second = 0
   let error_pct = max(ugb_error_pct, pm_error_pct)
   print ugb_hand pm_hand ugb_error_pct pm_error_pct error_pct
 else
