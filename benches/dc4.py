@@ -1,6 +1,7 @@
 """dc4 bench: adc4 on transistors at plus and minus half scale in order 4, its power in both orders and the mode change."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -118,17 +119,26 @@ def run_record(where, name, offset, mode_change):
     return figures
 
 
+def model_parameters(where):
+    parameters = blocks.parameters(where)
+    parameters.update(blocks.pair_b_parameters(where, parameters))
+    return parameters
+
+
 def main():
+    # Both records and the model's block runs take their own ngspice runs, side by side,
+    # since one adc4 record alone takes about half of CI's time.
     where = converter.corner()
-    plus = run_record(where, "plus", HALF_SCALE, mode_change=True)
-    minus = run_record(where, "minus", -HALF_SCALE, mode_change=False)
+    with ThreadPoolExecutor(3) as pool:
+        jobs = [pool.submit(run_record, where, "plus", HALF_SCALE, True),
+                pool.submit(run_record, where, "minus", -HALF_SCALE, False),
+                pool.submit(model_parameters, where)]
+        plus, minus, parameters = (job.result() for job in jobs)
     for name, figures in (("plus", plus), ("minus", minus)):
         for key, value in figures.items():
             print(f"{key}_{name} = {value:.5g}" if isinstance(value, float) else f"{key}_{name} = {int(value)}")
 
     # the model at the same corner, on block runs of its own, over the same codes
-    parameters = blocks.parameters(where)
-    parameters.update(blocks.pair_b_parameters(where, parameters))
     differences = []
     for name, offset, figures in (("plus", HALF_SCALE, plus), ("minus", -HALF_SCALE, minus)):
         codes = model.run(where["folder"] / "model" / name, parameters, sinc2.SETTLE + sinc2.COUNT, dc=offset, order4=1)

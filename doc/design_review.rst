@@ -5,9 +5,12 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 concrete cases through it by hand. A second review of the plan added one case on the start-up
 bench. Rows 12 to 20 come from a review of the landed first circuit, by reading its netlists and
 by runs on it, rows 21 to 24 from the review of the amendments that added the weighted
-combiner and its R C timer, and rows 25 to 35 from a review of the signed-off converter and of
-the amendments that followed it. The table keeps each failing case, its severity, the fix and the test or run that covers
-it now. A run named here is a bench of ``signoff/adc.toml`` or a test under ``tests/``; where the
+combiner and its R C timer, rows 25 to 35 from a review of the signed-off converter and of
+the amendments that followed it, rows 36 to 42 from a review of the averaged timer, the drawn
+replica and latch and the thirty mismatch samples, and rows 43 to 47 from a review of the plan
+of the fourth-order mode, numbered as in that review. The table keeps each failing case, its severity, the fix and the test or run that covers
+it now. A run named here is a bench of ``signoff/adc.toml`` (or of ``signoff/adc4.toml``,
+where it says so) or a test under ``tests/``; where the
 covering run does not exist yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -302,3 +305,95 @@ covering run does not exist yet, the row says so and the item stands in ``signof
      - model runs with the old and new driver's delays; the transistor sine at two tones
        (``make sim-transistors``, ``make sim-second``) was not run, and stands in
        ``signoff/pending``.
+   * - 36
+     - Mismatch sample 11 read ugb1 = 814 MHz from a stage-1 loop gain that stayed within 2 dB of
+       0 dB from 100 MHz to 1 GHz, and the model ran the sample with it (weight error +1.96 %).
+     - a false figure reached the model
+     - The servo's 1 F capacitors swamped the ports' conductances in the ac solve, so the port
+       injection above about 50 MHz was rounding noise. Every loop deck sweeps in two bands,
+       with the servo at 1 uF above 1 MHz (``benches/loop_band.ngs``). The block runs and the
+       loop decks give no figure for a loop gain that falls through 0 dB more than once or
+       reads above -20 dB at the top of its sweep. Sample 11 then reads ugb1 = 56.7 MHz and
+       +0.19 %, from ``benches/mismatch.py`` run alone on the sample's header.
+     - ``tests/test_blocks.py`` (both refusals); bench loop_crossing (both cases give no
+       figure); the mismatch bench's 30 samples in CI.
+   * - 37
+     - Without sample 11, w_ref spreads 0.43 % sigma under mismatch and w only 0.20 %, since the
+       timer sees R C and not the rest of a1 (the first amplifier's bandwidth, quantizer 2's
+       trips).
+     - moves weight_error_mismatch
+     - A variance budget on the model with one parameter group put back at a time, and the
+       two largest shares fixed in the circuit.
+     - not covered yet. weight_error_mismatch stays in ``signoff/pending``.
+   * - 38
+     - ``benches/sine.py`` refused a record in which w took one step of 1/4096, which every
+       2048-code record after an average can meet, and ``benches/model_sine.py`` checked
+       nothing.
+     - refused a valid record
+     - Both accept single steps, refuse larger moves and print the weight's range.
+     - ``tests/test_sine.py``. ``make sim-transistors`` and ``make sim-second`` were not run on
+       this change.
+   * - 39
+     - timer_low and timer_high entered the logic's flops straight from the latches, whose
+       decision on a slow ramp can outlast the half period that the logic allows.
+     - a count off by one
+     - Two flops on each, whose fixed delay cancels in the count.
+     - Icarus testbenches (``make rtl-test``, ``make rtl4-test``); logic flow of adc at both
+       corners.
+   * - 40
+     - The replica-capacitor fault was caught only by the model bench's weight row, so it
+       reran the whole model bench at four corners.
+     - costs CI time
+     - Aim it at a short bench that it moves.
+     - not covered yet; the fault still runs the model bench.
+   * - 41
+     - README and datasheet disagreed on about fifteen figures, and two pictures predate the
+       timer and the driver.
+     - documents drift
+     - One generator from one run's values for both tables; the pictures drawn again.
+     - not covered yet.
+   * - 42
+     - The drawn StrongARM decides in 21.9 ns at tt against 8.4 ns on the schematic, because
+       of 12 to 18 fF of channel wiring on its inner nodes.
+     - the drawn latch cannot be used
+     - A compact hand-placed core, then the converter on the extracted latch.
+     - not covered yet. Row strongarm_delay_drawn stands in ``signoff/pending``.
+   * - 43
+     - Stage 2's adder leaves c_r (x - k1) with c_r = (a1nom - a1)/2, which H(z) does not
+       cancel: about 70 dB at ss_hot.
+     - breaks sndr4_peak at ss_hot
+     - H'(z) with (1 - c_r) - (1 - a1 - c_r) z^-1 in its denominator, c_r formed from the
+       timer's a1, in ``model/combiner4.py`` and ``rtl/combiner4.sv``; the residues of
+       integrators 3 and 4 in the proof.
+     - ``doc/fourth_order.rst`` (``make fourth-order``, design calculation); row sndr4_peak
+       (bench model4 of ``signoff/adc4.toml``) at every corner.
+   * - 44
+     - code_valid rose 5 samples after reset while w held its reset value for about 2060
+       samples, 23 to 33 % off at the R C extremes, and pair B sat on a rail after reset.
+     - the first 2060 codes far off
+     - weight_ready low until the first average loads w, in both orders; pair B parked in
+       reset and released by its bias; in order 4 code_valid also waits for pair B's return.
+     - ``make rtl4-test``; rows dc4_margin and mode_return (bench dc4 of ``signoff/adc4.toml``,
+       tt only).
+   * - 45
+     - A two-flop synchroniser showed the states from before a run in its first two periods,
+       so a latch power-up state or a reset in the middle of a run made the first weight
+       2.9 % high.
+     - first weight 2.9 % high
+     - The synchroniser is blanked at each run's start.
+     - ``make rtl4-test`` (both latch power-up states and a reset in the middle of a run give
+       the same first weight).
+   * - 46
+     - At eight fractional bits the order-4 combiner's rounding alone gave a 71 dB floor.
+     - a 71 dB rounding floor
+     - 12 fractional bits in state, products and output, saturating.
+     - ``doc/fourth_order.rst`` (rounding rows); ``make rtl4-test`` and bench model4, both
+       bit-true against ``model/combiner4.py``.
+   * - 47
+     - With the latch trips of mismatch, |e2| reaches about 1.0 code, where the first bound
+       came from ideal thresholds.
+     - pair B overloads under mismatch
+     - The proof's records carry latch trips of 5.4 mV sigma (79.4 dB at ss_hot) with
+       s3 = s4 = 1.
+     - ``doc/fourth_order.rst``; rows swing_integrator3 and swing_integrator4 (bench swing4 of
+       ``signoff/adc4.toml``, tt only). Pair B under mismatch is not run yet.
