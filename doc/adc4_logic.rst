@@ -64,23 +64,27 @@ Order-4 combiner
 fractional bits, rounding every product halves up and saturating the state, y12, y34, the
 second difference and the output at 20 bits. The constants are parameters of combiner4.
 
-==========  =================  ===================================
-Parameter   Word               Meaning
-==========  =================  ===================================
-A1_NOMINAL  4226               a1nom of stage 2's residue
-RHO2        4956               a2 = rho2 / w
-RHO3        4096               a3 = rho3 / w
-INTER_PAIR  3385               K, c = K w^2
-SLOPE       4091               B, beta = B w - 1
-CUBIC0..3   -43, 37, 56, -49   table on k1
-DELAY       2                  samples of delay on y12
-==========  =================  ===================================
+===========  =================  ===================================
+Parameter    Word               Meaning
+===========  =================  ===================================
+A1_NOMINAL   4226               a1nom of stage 2's residue
+RHO2         4956               a2 = rho2 / w
+RHO3         4096               a3 = rho3 / w
+INTER_PAIR   3385               K, c = K w^2
+SLOPE        4091               B, beta = B w - 1
+CUBIC0..3    -43, 37, 56, -49   table on k1
+LEAK         1189               L, eps = L (w_tt - w) on d2[n-1]
+LEAK_WEIGHT  4237               w_tt, where eps is 0
+DELAY        2                  samples of delay on y12
+===========  =================  ===================================
 
 The coefficients follow the weight word through a restoring divider, one quotient bit a clock,
 five divisions of 16 bits in about 22 samples, and the new set replaces the old one whole at
 2T/8. The weight is held at 1024 (w = 0.25) or above, so that no quotient needs a seventeenth
 bit. Over weight words 1024 to 16383 the feedback coefficient stays within 0.62, so the state
-stays below 0.6 of its 20-bit limit and only the output can saturate.
+stays below 0.6 of its 20-bit limit and only the output can saturate. eps is one product of
+the new weight, formed beside c and beta, and lies within -0.86 to 0.23 over the same words,
+so it is held in 14 signed bits and its product with d2 (at most 3 in size) is exact.
 
 The pipeline takes pair A's state and y34 at 4T/8, pair B's filtered second difference and the
 k1 table at 6T/8, and the output sum at 2T/8 of the next sample.

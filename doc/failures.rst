@@ -453,6 +453,15 @@ Inter-pair weight that leaves e2 at the R C extremes
    follow. The inter-pair path now carries 1 + (B w - 1)(1 - z^-1), which puts the leak 17 to
    22 dB below the floor (model/fourth.py).
 
+e1 leak at the R C extremes
+   With the first-order filter on the inter-pair path, the in-band e1 leak was only 3.0 dB below
+   the fourth-order floor at R C x 0.74 and 9.8 dB below it at x 1.31, where 10 dB is needed at
+   both. Integrator 3 integrates half of stage 2's step, which apart from its e2 part follows
+   d2, and the first-order filter takes only the e2 part. The combiner now adds eps d2[n-1] to
+   y34, with eps = E (1 - w/w_tt) and E = 0.300, in model/combiner4.py and rtl/combiner4.sv.
+   On the linear transfer of the period map this puts e1 22.2 and 27.6 dB below the floor and
+   e2 12.8 and 17.6 dB below it (model/fourth.py).
+
 Cubic term of k1 in integrator 3
    v1(t) is linear in time, v2(t) quadratic, so integrator 3 sees k1/8 + k1^3/384 of each DAC1
    pulse and not a linear function of k1. No resistor removes the cubic part (about 0.015 code at
@@ -464,7 +473,7 @@ Weight flips through the inter-pair weight
    it, leaves 48.6 dB at tt and 38.8 dB at ss_hot in order 4, where H' alone following the flip
    leaves 64.0 dB at tt. c = K w^2 moves by 2 % at each flip and multiplies pair B's
    (1 - z^-1)^4 e4, which lies out of band until the flip mixes it in. The logic moves w by one
-   LSB every 2048 samples, which costs at most 0.7 dB in the one-step column (model/fourth.py).
+   LSB every 2048 samples, which costs at most 0.4 dB in the one-step column (model/fourth.py).
 
 Integrator 4 crossing at 30 MHz
    The first opamp_b, a third of opamp in every width with a third of its Miller capacitor,

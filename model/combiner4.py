@@ -28,10 +28,13 @@ class Constants:
     inter_pair: int = 3385       # K = 1/1.21, c = K w^2
     slope: int = 4098            # B, inter-pair filter 1 + (B w - 1)(1 - z^-1)
     cubic: tuple = (0, 0, 0, 0)  # table on k1 for the cubic part of v2(t)
+    leak: int = 0                # E / w_tt, eps = E (1 - w/w_tt) on d2[n-1] in y34
+    leak_weight: int = 4237      # w_tt, where eps is 0
 
 
 # the constants that the logic is built with (rtl/combiner4.sv), from the period map at tt
-DESIGN = Constants(a1_nominal=4226, ratio2=4956, ratio3=4096, inter_pair=3385, slope=4091, cubic=(-43, 37, 56, -49))
+DESIGN = Constants(a1_nominal=4226, ratio2=4956, ratio3=4096, inter_pair=3385, slope=4091, cubic=(-43, 37, 56, -49),
+                   leak=1189, leak_weight=4237)
 
 
 def word(value):
@@ -64,6 +67,7 @@ class Coefficients:
     pair_b: int
     inter_pair: int
     beta: int
+    leak: int
 
 
 def coefficients(weight, constants=Constants()):
@@ -81,7 +85,8 @@ def coefficients(weight, constants=Constants()):
     pair_b = divided(weight * ONE, constants.ratio3)
     inter_pair = rounded(constants.inter_pair * weight * weight, 2 * FRACTION)
     beta = rounded(constants.slope * weight) - ONE
-    return Coefficients(weight, a1, a2, residue, gain, feedback, pair_b, inter_pair, beta)
+    leak = rounded(constants.leak * (constants.leak_weight - weight))
+    return Coefficients(weight, a1, a2, residue, gain, feedback, pair_b, inter_pair, beta, leak)
 
 
 def check_codes(codes):
@@ -132,9 +137,10 @@ def combine(codes, weights, constants=Constants(), rule=coefficients, fraction=F
         y12 = np.roll(y12, 1, axis=0)
         y12[0] = saturated((k1[:, n - 1] << FRACTION) - state)
 
-        # pair B and its second difference
+        # pair B, the e1 leak term and the second difference
         y34 = np.roll(y34, 1, axis=0)
-        y34[0] = saturated((k3[:, n - 1] << FRACTION) - c.pair_b * (k4[:, n] - k4[:, n - 1]))
+        y34[0] = saturated((k3[:, n - 1] << FRACTION) - c.pair_b * (k4[:, n] - k4[:, n - 1])
+                           + rounded(c.leak * last_difference))
         shaped = saturated(y34[0] - 2 * y34[1] + y34[2])
         filtered = shaped + rounded(c.beta * (shaped - shaped_last))
         shaped_last = shaped

@@ -64,7 +64,7 @@ def constants_for(network):
     residue = 1 - slope[0, 1] / -slope[1, 1]
     # cubic rest on integrator 3, scaled so that w times the table is its share of the output
     cubic = rest[0][:, 2] * weight ** 2 / (ratio2 * ratio3)
-    return combiner4.Constants(
+    constants = combiner4.Constants(
         a1_nominal=combiner4.word(2 * residue + 1 / weight),
         ratio2=combiner4.word(ratio2),
         ratio3=combiner4.word(ratio3),
@@ -72,6 +72,17 @@ def constants_for(network):
         slope=combiner4.word(slope_constant(network)),
         cubic=tuple(combiner4.word(value) for value in cubic),
     )
+    gain = k2_correction(extreme_maps(network), constants, band()[1])["gain"]
+    return replace(constants, leak=combiner4.word(gain / weight), leak_weight=combiner4.word(weight))
+
+
+def extreme_maps(network):
+    return {label: continuous.period_map(network.scaled(factor)) for label, factor in continuous.RC_EXTREMES.items()}
+
+
+def band():
+    frequency = (np.arange(continuous.BAND_POINTS) + 0.5) * 192e3 / continuous.BAND_POINTS
+    return frequency, np.exp(2j * np.pi * frequency * continuous.PERIOD)
 
 
 def slope_constant(network):
@@ -295,6 +306,8 @@ def main():
                 ("", corner, "constant c = K w^2, no first-order filter", peak(codes, exact, constants, rule=constant_inter_pair)[0]),
                 ("", corner, "no cubic table on k1", peak(codes, exact, replace(constants, cubic=(0, 0, 0, 0)))[0]),
             ]
+        if corner in ("ss_hot", "ff_cold"):
+            findings.append(("", corner, "no eps d2[n-1] term in y34", peak(codes, exact, replace(constants, leak=0))[0]))
         print("\n".join(sqnr_table(rows[-1:])), flush=True)
 
     findings.sort(key=lambda finding: (finding[0] == "", finding[0]))
@@ -350,22 +363,21 @@ def recovery_table(recoveries):
 def leak_table(network, constants):
     """In-band power of e1, e2 and e4 at the output (linear transfer, e of variance 1/12), dB code^2.
 
-    The last row of each extreme adds the k2 term of k2_correction, which the combiner does not hold.
+    The last row of each extreme adds eps d2[n-1] with the eps that the combiner forms from the
+    extreme's weight word.
     """
-    frequency = (np.arange(continuous.BAND_POINTS) + 0.5) * 192e3 / continuous.BAND_POINTS
-    z = np.exp(2j * np.pi * frequency * continuous.PERIOD)
+    frequency, z = band()
     p = 1 - 1 / z
-    maps = {label: continuous.period_map(network.scaled(factor)) for label, factor in continuous.RC_EXTREMES.items()}
+    maps = extreme_maps(network)
     correction = k2_correction(maps, constants, z)
     rows = []
     for label, factor in continuous.RC_EXTREMES.items():
         period = maps[label]
         weight = reference_weight(period)
         beta = constants.slope / combiner4.ONE * weight - 1
-        epsilon = correction["gain"] * (1 - weight / continuous.W_REF["tt"])
-        paths = [("c = K w^2", 0.0, 0.0), ("c = K w^2 (1 + beta p)", beta, 0.0)]
-        if factor != 1.0:
-            paths.append(("as above, with eps d2[n-1] in y34 (not implemented)", beta, epsilon))
+        epsilon = combiner4.coefficients(combiner4.word(weight), constants).leak / combiner4.ONE
+        paths = [("c = K w^2", 0.0, 0.0), ("c = K w^2 (1 + beta p)", beta, 0.0),
+                 ("as above, with eps d2[n-1] in y34 (implemented)", beta, epsilon)]
         for name, filtered, term in paths:
             transfer = linear_combiner(period, constants, z, filtered)
             transfer[1] = transfer[1] + inter_pair(constants, weight, filtered, z) * p ** 3 / z * term
@@ -391,10 +403,10 @@ def linear_combiner(period, constants, z, filtered):
 
 
 def k2_correction(maps, constants, z):
-    """Design calculation of a term eps d2[n-1] added to y34, against the e1 leak at the R C extremes.
+    """Fit of the term eps d2[n-1] in y34 against the e1 leak at the R C extremes.
 
     At each extreme eps is the real least-squares value that cancels e1's transfer in the band
-    through k2. The term as the logic could form it is eps = E (1 - w/w_tt), E the mean of the
+    through k2, without the term. The combiner forms eps = E (1 - w/w_tt), E the mean of the
     two extremes' eps / (1 - w/w_tt).
     """
     p = 1 - 1 / z
@@ -450,14 +462,16 @@ def write(path, network, parameters, constants, tables, correction, seconds):
         "",
         "The combiner weights d2 = k2[n] - k2[n-1] by H'(z) = (1 - (1 - a2) z^-1) / (a2 ((1 - c_r) -",
         "(1 - a1 - c_r) z^-1)) with a1 = 1/w, a2 = rho2/w and c_r = (a1nom - a1)/2, forms",
-        "y34 = k3[n-1] - (w/rho3) d4, and adds c (1 + beta (1 - z^-1)) (1 - z^-1)^2 y34 to y12 two",
-        "samples late, with c = K w^2 and beta = B w - 1. A table on k1 removes the cubic part of v2(t)",
-        "that integrator 3 integrates. Its arithmetic is model/combiner4.py, with 12 fractional bits.",
+        "y34 = k3[n-1] - (w/rho3) d4 + eps d2[n-1], and adds c (1 + beta (1 - z^-1)) (1 - z^-1)^2 y34",
+        "to y12 two samples late, with c = K w^2, beta = B w - 1 and eps = E (1 - w/w_tt). A table on",
+        "k1 removes the cubic part of v2(t) that integrator 3 integrates. Its arithmetic is",
+        "model/combiner4.py, with 12 fractional bits. eps is formed as L (w_tt - w) with L = E/w_tt.",
         "",
         *table(["Constant", "Word", "Value"],
                [[name, value, f"{value / combiner4.ONE:.4f}"] for name, value in
                 (("a1nom", constants.a1_nominal), ("rho2", constants.ratio2), ("rho3", constants.ratio3),
-                 ("K", constants.inter_pair), ("B", constants.slope))]
+                 ("K", constants.inter_pair), ("B", constants.slope), ("L", constants.leak),
+                 ("w_tt", constants.leak_weight))]
                + [[f"cubic table, k1 = {k}", value, f"{value / combiner4.ONE:.4f}"] for k, value in enumerate(constants.cubic)]),
         "Peak SQNR",
         "---------",
@@ -504,14 +518,15 @@ def write(path, network, parameters, constants, tables, correction, seconds):
         "the inter-pair path takes the e2 part of it. The e1 part stays, and at x 0.74, where the",
         "floor lies near 100 dB, it comes within 10 dB of the floor.",
         "",
-        "The rows marked not implemented are a design calculation. Stage 2's step, apart from its",
-        "e2 part, follows d2, so a term eps d2[n-1] added to y34 can cancel the e1 that reaches",
-        "pair B with it. Fitted on the linear transfer of e1 through k2, eps is",
-        f"{eps_low:.4f} at x 0.74 (w = {w_low:.4f}) and {eps_high:.4f} at x 1.31 (w = {w_high:.4f}). As the",
-        f"logic could form it, eps = E (1 - w/w_tt) with w_tt = {continuous.W_REF['tt']} and E = {correction['gain']:.3f}",
-        f"(word {combiner4.word(correction['gain'])}), the mean of {gain_low:.3f} and {gain_high:.3f} at the two extremes, and the",
-        "rows above use that E. The term moves e2 too, as the same rows show. It is in neither",
-        "model/combiner4.py nor the logic, and no SQNR figure in this document includes it.",
+        "Stage 2's step, apart from its e2 part, follows d2, so the term eps d2[n-1] in y34 cancels",
+        "the e1 that reaches pair B with it. Fitted on the linear transfer of e1 through k2 without",
+        f"the term, eps is {eps_low:.4f} at x 0.74 (w = {w_low:.4f}) and {eps_high:.4f} at x 1.31 (w = {w_high:.4f}).",
+        f"The combiner uses E = {correction['gain']:.3f}, the mean of {gain_low:.3f} and {gain_high:.3f} at the two extremes,",
+        f"as L = E/w_tt (word {constants.leak}) with w_tt = {constants.leak_weight / combiner4.ONE:.4f} (word {constants.leak_weight}).",
+        "The rows marked implemented take eps as the combiner forms it from the weight word of each",
+        "extreme. The term moves e2 too, as the same rows show, and leaves the tt rows unchanged",
+        "because eps is 0 at w_tt. Every SQNR figure in this document includes it, except the two",
+        "review cases without it at ss_hot and ff_cold.",
         "",
         "Mode change",
         "-----------",

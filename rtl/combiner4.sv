@@ -10,6 +10,8 @@ module combiner4 #(
     parameter int CUBIC1 = 37,
     parameter int CUBIC2 = 56,
     parameter int CUBIC3 = -49,
+    parameter int LEAK = 1189,
+    parameter int LEAK_WEIGHT = 4237,
     parameter int DELAY = 2
 ) (
     input  logic               clk, reset_n, clear,
@@ -54,6 +56,7 @@ module combiner4 #(
     logic [15:0]        gain, pair_b;
     logic signed [16:0] feedback;
     logic [17:0]        inter_pair;
+    logic signed [13:0] leak;
     logic               ready;
 
     // Words below w = 0.25 would overflow the 16-bit quotients, so the weight is held above it.
@@ -105,13 +108,20 @@ module combiner4 #(
     logic signed [17:0] a2_term_next, beta_next;
     logic signed [16:0] feedback_next;
     logic [17:0]        inter_pair_next;
+    logic signed [13:0] leak_next;
     logic [41:0]        square;
     logic [27:0]        sloped;
+    logic signed [31:0] leaked;
 
     assign square          = 42'(INTER_PAIR) * 42'(working) * 42'(working) + 42'd8388608;
     assign inter_pair_next = 18'(square >> 24);
     assign sloped          = 28'(SLOPE) * 28'(working) + 28'd2048;
     assign beta_next       = $signed(18'(sloped >> 12)) - 18'sd4096;
+
+    // eps = LEAK (LEAK_WEIGHT - w) lies within -0.86 to 0.23 over weight words 1024 to 16383,
+    // so 14 signed bits hold it and eps d2 stays below 2.6 in y34.
+    assign leaked          = 32'(LEAK) * ($signed(32'(LEAK_WEIGHT)) - $signed({18'd0, working})) + 32'sd2048;
+    assign leak_next       = 14'(leaked >>> 12);
     assign a2_term_next    = 18'sd4096 - $signed({2'b00, a2});
     assign feedback_next   = feedback_negative ? -$signed({1'b0, feedback_size}) : $signed({1'b0, feedback_size});
 
@@ -155,10 +165,10 @@ module combiner4 #(
     // the datapath takes a new set at the edge that closes a sample's output
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
-            {ready, weight_used, a2_term, gain, feedback, pair_b, inter_pair, beta} <= '0;
+            {ready, weight_used, a2_term, gain, feedback, pair_b, inter_pair, beta, leak} <= '0;
         else if (pending && phase == 2'd0)
-            {ready, weight_used, a2_term, gain, feedback, pair_b, inter_pair, beta}
-                <= {1'b1, working, a2_term_next, gain_next, feedback_next, pair_b_next, inter_pair_next, beta_next};
+            {ready, weight_used, a2_term, gain, feedback, pair_b, inter_pair, beta, leak}
+                <= {1'b1, working, a2_term_next, gain_next, feedback_next, pair_b_next, inter_pair_next, beta_next, leak_next};
     end
 
     // The path starts from a cleared history once the coefficients of a weight are in force,
@@ -167,6 +177,7 @@ module combiner4 #(
     assign restart = clear || !ready;
 
     // pair A at 4T/8: v = H'(z) d2, y12[n] = k1[n-1] - v[n]
+    // pair B at 4T/8: y34[n] = k3[n-1] - (w/rho3) d4[n] + eps d2[n-1]
     // Every word is signed with 12 fractional bits. The 16-bit coefficients keep v within
     // 0.6 of the 20-bit limit at any weight the coefficients take, so only the sum saturates.
     logic signed [2:0]      difference2, difference2_last, difference4;
@@ -207,7 +218,8 @@ module combiner4 #(
                 if (filled != 3'd4) filled <= filled + 3'd1;
                 y12[0] <= saturated(($signed({46'd0, k1_last}) <<< 12) - 48'(state_next));
                 for (int i = 1; i <= DELAY; i++) y12[i] <= y12[i - 1];
-                y34[0] <= saturated(($signed({46'd0, k3_last}) <<< 12) - $signed({32'd0, pair_b}) * 48'(difference4));
+                y34[0] <= saturated(($signed({46'd0, k3_last}) <<< 12) - $signed({32'd0, pair_b}) * 48'(difference4)
+                                    + 48'(leak) * 48'(difference2_last));
                 y34[1] <= y34[0];
                 y34[2] <= y34[1];
             end

@@ -74,7 +74,31 @@ def test_weight_word_outside_its_range_is_refused():
 
 def test_coefficients_at_unit_weight():
     c = combiner4.coefficients(combiner4.ONE, UNIT)
-    assert (c.a1, c.a2, c.residue, c.gain, c.feedback, c.pair_b, c.inter_pair, c.beta) == (4096, 4096, 0, 4096, 0, 4096, 4096, 0)
+    assert (c.a1, c.a2, c.residue, c.gain, c.feedback, c.pair_b, c.inter_pair, c.beta, c.leak) == \
+        (4096, 4096, 0, 4096, 0, 4096, 4096, 0, 0)
+
+
+def test_leak_term_adds_the_second_difference_of_eps_d2(unit_record):
+    _, codes, _ = unit_record
+    leaking = combiner4.Constants(**{**UNIT.__dict__, "leak": combiner4.ONE // 2, "leak_weight": combiner4.ONE + 410})
+    epsilon = combiner4.coefficients(combiner4.ONE, leaking).leak
+    assert epsilon == 205
+    difference = combiner4.combine(codes, combiner4.ONE, leaking)[0] - combiner4.combine(codes, combiner4.ONE, UNIT)[0]
+    d2 = np.diff(codes[1, 0].astype(np.int64), prepend=codes[1, 0, 0])
+    term = epsilon * np.concatenate([[0, 0], d2[1:-1]])
+    assert np.ptp(term) > 0
+    assert np.array_equal(difference[3:], (term[2:] - 2 * term[1:-1] + term[:-2])[1:])
+
+
+def test_leak_coefficient_follows_the_weight_and_fits_the_logic():
+    design = combiner4.DESIGN
+    words = [combiner4.coefficients(weight, design).leak for weight in range(1, 4 * combiner4.ONE)]
+    assert -(1 << 13) <= min(words) and max(words) < 1 << 13
+    assert combiner4.coefficients(design.leak_weight, design).leak == 0
+    gain = design.leak * design.leak_weight / combiner4.ONE ** 2
+    for weight in (0.7655, 1.3552):
+        expected = gain * (1 - weight / (design.leak_weight / combiner4.ONE))
+        assert combiner4.coefficients(combiner4.word(weight), design).leak / combiner4.ONE == pytest.approx(expected, abs=2e-3)
 
 
 def test_filter_follows_h_prime_at_ss_hot():
@@ -118,6 +142,7 @@ def test_the_logic_is_built_with_the_reference_constants():
     design = combiner4.DESIGN
     assert (found["A1_NOMINAL"], found["RHO2"], found["RHO3"], found["INTER_PAIR"], found["SLOPE"]) == \
         (design.a1_nominal, design.ratio2, design.ratio3, design.inter_pair, design.slope)
+    assert (found["LEAK"], found["LEAK_WEIGHT"]) == (design.leak, design.leak_weight)
     assert tuple(found[f"CUBIC{index}"] for index in range(4)) == design.cubic
 
 
@@ -152,11 +177,13 @@ def test_a_missing_figure_or_a_short_row_is_refused():
         fourth.table(["Corner", "w exact"], [["tt"]])
 
 
-def test_k2_term_of_the_design_calculation_clears_e1_at_both_extremes():
+def test_k2_term_of_the_combiner_clears_e1_at_both_extremes():
     network = fourth.design()
-    rows, correction = fourth.leak_table(network, fourth.constants_for(network))
-    corrected = {factor: powers for _, factor, name, powers in rows if "not implemented" in name}
-    assert sorted(corrected) == [0.74, 1.31]
+    constants = fourth.constants_for(network)
+    assert (constants.leak, constants.leak_weight) == (combiner4.DESIGN.leak, combiner4.DESIGN.leak_weight)
+    rows, correction = fourth.leak_table(network, constants)
+    corrected = {factor: powers for _, factor, name, powers in rows if "eps d2[n-1]" in name}
+    assert sorted(corrected) == [0.74, 1.0, 1.31]
     for powers in corrected.values():
         assert powers[3] - powers[0] > 10 and powers[3] - powers[1] > 10
     assert 0.2 < correction["gain"] < 0.4
