@@ -33,6 +33,8 @@ class Top:
     ready: bool = False
     # the d_cosim model that the top level names
     logic: str = "logic"
+    # code_valid may stay low for whole periods, as adc4's does after a mode change
+    gaps: bool = False
 
     @property
     def code_nodes(self):
@@ -46,7 +48,8 @@ class Top:
 ADC = Top("adc", ("quantizer.spice", "timer.spice", "modulator.spice", "adc.spice"),
           ROOT / "build/rtl/adc_logic_cosim.vvp", 17, ("plain",))
 ADC4 = Top("adc4", ("quantizer.spice", "timer.spice", "modulator.spice", "modulator4.spice", "adc4.spice"),
-           ROOT / "build/rtl/adc4_logic_cosim.vvp", 20, ("plain", "order4"), ready=True, logic="logic4")
+           ROOT / "build/rtl/adc4_logic_cosim.vvp", 20, ("plain", "order4"), ready=True, logic="logic4",
+           gaps=True)
 
 # the second-order names that the benches of adc read
 LEVELS = ADC.levels
@@ -244,6 +247,8 @@ def codes(folder, vdd, weight=False, top=ADC, ready=False):
     result = values / FRACTION
     # a lost or doubled clock edge in the co-simulation shows as a code period other than T
     periods = np.diff(time[rising[:pulses]])
+    if top.gaps:
+        periods = periods - PERIOD * (np.maximum(np.rint(periods / PERIOD), 1) - 1)
     if len(periods) and np.max(np.abs(periods - PERIOD)) > 1e-9:
         raise RunFailed(f"codes arrive {periods.min():.4e} to {periods.max():.4e} s apart in {folder}, not once a period")
     found = [result, time[rising[:pulses]]]

@@ -44,11 +44,13 @@ def traces(folder):
     return found
 
 
-def pair_b_return(folder, vcm, start):
-    """The last of the times from start on after which v3 and v4 stay within vcm +/- PAIR_B_RANGE."""
+def pair_b_return(folder, vcm, start, stop=np.inf):
+    """The last of the times between start and stop after which v3 and v4 stay within
+    vcm +/- PAIR_B_RANGE up to stop."""
     back = []
     for name, trace in traces(folder).items():
-        back.append(converter.recovery(trace["time"], trace[name], vcm, PAIR_B_RANGE, start))
+        before = trace["time"] < stop
+        back.append(converter.recovery(trace["time"][before], trace[name][before], vcm, PAIR_B_RANGE, start))
     return max(back)
 
 
@@ -97,7 +99,7 @@ def run_record(where, name, offset, mode_change):
     }
 
     # the first averaged code uses k4 of its own sample and the two before
-    back = pair_b_return(folder, where["vcm"], release)
+    back = pair_b_return(folder, where["vcm"], release, order4_end)
     figures["return_us"] = 1e6 * (back - release)
     figures["margin_samples"] = (record_times[sinc2.SETTLE] - 2.25 * converter.PERIOD - back) / converter.PERIOD
     figures["code_excursion"] = float(np.max(np.abs(record - sinc2.ideal_code(vin, where["vcm"]))))

@@ -26,8 +26,8 @@ xdac4 vdd 0 vrefp vrefn drive dac4 dac_driver
 * pair A drives v1 and v2, integrator4 loads v3
 xint1 vdd 0 vin dac1s vcm vrefn1s out1 ib1 integrator1
 xint2 vdd 0 out1 vin dac1cs dac2s vcm vrefn2s out2 ib2 integrator2
-xdut vdd 0 out2 out1 vin dac2c3s dac1c3s dac3s vcm vrefn3s 0 out3 ib3 integrator3
-xint4 vdd 0 out3 out2 out1 vin dac3cs dac2c4s dac1c4s dac4s vcm vrefn4s 0 out4 ib4 integrator4
+xdut vdd 0 out2 out1 vin dac2c3s dac1c3s dac3s vcm vrefn3s 0 out3 ib3 pd integrator3
+xint4 vdd 0 out3 out2 out1 vin dac3cs dac2c4s dac1c4s dac4s vcm vrefn4s 0 out4 ib4 pd integrator4
 
 * loop gain probes: the amplifier output and its feedback capacitor share the out
 * port inside the cell, so the double injection at the amplifier output is solved

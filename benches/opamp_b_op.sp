@@ -9,7 +9,7 @@ vsense ib3 ibias 0
 
 * in unity feedback at vcm, loaded like integrator3: ra4 into a virtual ground at vcm
 * and three latch inputs
-xdut vdda 0 vcm out out ibias opamp_b
+xdut vdda 0 vcm out out ibias pd opamp_b
 rload out vcm 163k
 cload out 0 90f
 
@@ -18,7 +18,7 @@ cload out 0 90f
 vsweep sweep vcm 0
 rin2 sweep x 1meg
 rfb2 out2 x 1meg
-xamp2 vdd 0 vcm x out2 ib4 opamp_b
+xamp2 vdd 0 vcm x out2 ib4 pd opamp_b
 rload2 out2 vcm 163k
 
 .control

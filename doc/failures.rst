@@ -548,3 +548,12 @@ DAC2c charged its resistors in order 2
    switched every period into integrator 3's parked resistors and drew current from the dac
    rails. The logic holds pwm2_n high while pair_b_off is high, and modulator4 gates it with
    park as well, since park falls about 0.5 us after pair_b_off.
+
+Pair B drew current after order 4 fell
+   In the first dc4 record at tt the supply power rose from 1.13 to 1.33 mW over the 20
+   samples of order 2 that followed order 4, above the power of order 4 itself. With bias_b
+   powered down, the mirrors of opamp_b stopped but its output gates gp and gn kept their
+   running levels and drifted, so both output devices conducted. The pair_b_off deck powered
+   pair B down only from power-up, where those gates start at 0 V, and read 4.15 uA. opamp_b
+   now has a pd input that holds gp and vbp at vdd and gn and vbn at vss, and the deck powers
+   pair B down a second time after it has run: 2.70 uA from power-up and 2.71 uA after running.

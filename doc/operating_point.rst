@@ -182,19 +182,22 @@ Pair B powered down
 ~~~~~~~~~~~~~~~~~~~
 
 With pd high, ``bias_b`` lifts pgate to vdd, holds its core and start-up off and pulls both
-current outputs to vss, so the mirrors of each ``opamp_b`` stop and none of its gates floats
-(the 0.2 uA start-up trickle of the vbn stack stays). Its park output drives the switch across
+current outputs to vss, so the mirrors of each ``opamp_b`` stop. The same pd reaches each
+``opamp_b``, which holds gp and vbp at vdd and gn and vbn at vss, so the output devices stay
+off whatever levels their gates held while running (the 0.2 uA start-up trickle of the vbn
+stack goes to vss). Its park output drives the switch across
 C3 and C4. park rises with pd, and falls once a third mirror output of the core has charged a
 2 pF plate to the threshold of an inverter, about 0.5 us after the current is up, so each
 integrator restarts from vcm as a follower with its amplifier running. Bench ``pair_b_off`` (``signoff sim signoff/adc4.toml pair_b_off
---corner C``, schematic) runs pair B on its own supply and dac rails: parked for 2 us, then with
-the bias, the latch clock and codes 1 and 2 on alternate periods, the integrators still parked
-because an open integrator drifts to a rail without the logic. The logic holds pwm2n high
-while pairboff is high, and modulator4 passes it through an OR gate with park on its way to the
-DAC2c driver (``spice/modulator4.spice``), which holds the driver until park falls. The deck
-drives pwm2n with codes all the same, so that its gate alone holds DAC2c, and holds pwm3,
-pwm3n and pwm4 still. The
-latch clock of pair B passes a gate on park as well.
+--corner C``, schematic) runs pair B on its own supply and dac rails: parked for 2 us, then for
+5 us with the bias, the latch clock and codes 1 and 2 on alternate periods, the integrators
+still parked because an open integrator drifts to a rail without the logic, and then parked
+again. The parked current is the larger of the microsecond before release and the microsecond
+from 2 us after the second power-down. The logic holds pwm2n high while pairboff is high, and
+modulator4 passes it through an OR gate with park on its way to the DAC2c driver
+(``spice/modulator4.spice``), which holds the driver until park falls. The deck drives pwm2n
+with codes all the same, so that its gate alone holds DAC2c, and gates pwm3, pwm3n and pwm4
+with pd as the logic does. The latch clock of pair B passes a gate on park as well.
 
 ==============================================  ========  ========  ========  ========
 Figure                                          tt        ss_hot    ss_cold   ff_cold

@@ -15,8 +15,8 @@ xbiasb vdd vss pd ib3 ib4 park bias_b
 cpark park vss 30f
 
 * integrators
-xint3 vdd vss v2 v1 vin dac2c dac1c dac3 vcm vrefn park v3 ib3 integrator3
-xint4 vdd vss v3 v2 v1 vin dac3c dac2c dac1c dac4 vcm vrefn park v4 ib4 integrator4
+xint3 vdd vss v2 v1 vin dac2c dac1c dac3 vcm vrefn park v3 ib3 pd integrator3
+xint4 vdd vss v3 v2 v1 vin dac3c dac2c dac1c dac4 vcm vrefn park v4 ib4 pd integrator4
 
 * quantizers on the taps of quantizer 2
 xquant3 vdd vss clkqb v3 t11 t12 t13 k3lo k3mid k3hi quantizer

@@ -17,6 +17,7 @@ C {devices/ipin.sym} -600 -130 0 0 {name=p10 lab=vrefn}
 C {devices/ipin.sym} -600 -100 0 0 {name=p11 lab=park}
 C {devices/opin.sym} -600 -70 0 0 {name=p12 lab=out}
 C {devices/ipin.sym} -600 -40 0 0 {name=p13 lab=ibias}
+C {devices/ipin.sym} -600 -10 0 0 {name=p14 lab=pd}
 C {opamp_b.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -60 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -60 -10 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -141,3 +142,4 @@ device="wire estimate"}
 C {devices/lab_pin.sym} 1800 270 0 1 {name=l38 sig_type=std_logic lab=park}
 C {devices/lab_pin.sym} 1800 330 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {wire estimate, park gate} 1830 290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -60 70 0 0 {name=l40 sig_type=std_logic lab=pd}

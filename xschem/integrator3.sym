@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -40 40 -40 {}
-L 4 40 -40 40 210 {}
-L 4 40 210 -40 210 {}
-L 4 -40 210 -40 -40 {}
+L 4 40 -40 40 230 {}
+L 4 40 230 -40 230 {}
+L 4 -40 230 -40 -40 {}
 L 7 -60 -30 -40 -30 {}
 L 7 -60 -10 -40 -10 {}
 L 7 -60 10 -40 10 {}
@@ -24,6 +24,7 @@ L 7 -60 150 -40 150 {}
 L 7 -60 170 -40 170 {}
 L 7 60 0 40 0 {}
 L 7 -60 190 -40 190 {}
+L 7 -60 210 -40 210 {}
 B 5 -62.5 -32.5 -57.5 -27.5 {name=vdd dir=inout}
 B 5 -62.5 -12.5 -57.5 -7.5 {name=vss dir=inout}
 B 5 -62.5 7.5 -57.5 12.5 {name=v2 dir=in}
@@ -37,6 +38,7 @@ B 5 -62.5 147.5 -57.5 152.5 {name=vrefn dir=in}
 B 5 -62.5 167.5 -57.5 172.5 {name=park dir=in}
 B 5 57.5 -2.5 62.5 2.5 {name=out dir=out}
 B 5 -62.5 187.5 -57.5 192.5 {name=ibias dir=in}
+B 5 -62.5 207.5 -57.5 212.5 {name=pd dir=in}
 T {vdd} -35 -35 0 0 0.15 0.15 {}
 T {vss} -35 -15 0 0 0.15 0.15 {}
 T {v2} -35 5 0 0 0.15 0.15 {}
@@ -50,5 +52,6 @@ T {vrefn} -35 145 0 0 0.15 0.15 {}
 T {park} -35 165 0 0 0.15 0.15 {}
 T {out} 5 -5 0 0 0.15 0.15 {}
 T {ibias} -35 185 0 0 0.15 0.15 {}
+T {pd} -35 205 0 0 0.15 0.15 {}
 T {@symname} -30 -55 0 0 0.2 0.2 {}
 T {@name} 20 -55 0 0 0.2 0.2 {}

@@ -19,6 +19,7 @@ C {devices/ipin.sym} -600 -70 0 0 {name=p12 lab=vrefn}
 C {devices/ipin.sym} -600 -40 0 0 {name=p13 lab=park}
 C {devices/opin.sym} -600 -10 0 0 {name=p14 lab=out}
 C {devices/ipin.sym} -600 20 0 0 {name=p15 lab=ibias}
+C {devices/ipin.sym} -600 50 0 0 {name=p16 lab=pd}
 C {opamp_b.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -60 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -60 -10 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -163,3 +164,4 @@ device="wire estimate"}
 C {devices/lab_pin.sym} 2200 270 0 1 {name=l44 sig_type=std_logic lab=park}
 C {devices/lab_pin.sym} 2200 330 0 1 {name=l45 sig_type=std_logic lab=vss}
 T {wire estimate, park gate} 2230 290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -60 70 0 0 {name=l46 sig_type=std_logic lab=pd}

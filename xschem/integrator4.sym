@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -40 40 -40 {}
-L 4 40 -40 40 250 {}
-L 4 40 250 -40 250 {}
-L 4 -40 250 -40 -40 {}
+L 4 40 -40 40 270 {}
+L 4 40 270 -40 270 {}
+L 4 -40 270 -40 -40 {}
 L 7 -60 -30 -40 -30 {}
 L 7 -60 -10 -40 -10 {}
 L 7 -60 10 -40 10 {}
@@ -26,6 +26,7 @@ L 7 -60 190 -40 190 {}
 L 7 -60 210 -40 210 {}
 L 7 60 0 40 0 {}
 L 7 -60 230 -40 230 {}
+L 7 -60 250 -40 250 {}
 B 5 -62.5 -32.5 -57.5 -27.5 {name=vdd dir=inout}
 B 5 -62.5 -12.5 -57.5 -7.5 {name=vss dir=inout}
 B 5 -62.5 7.5 -57.5 12.5 {name=v3 dir=in}
@@ -41,6 +42,7 @@ B 5 -62.5 187.5 -57.5 192.5 {name=vrefn dir=in}
 B 5 -62.5 207.5 -57.5 212.5 {name=park dir=in}
 B 5 57.5 -2.5 62.5 2.5 {name=out dir=out}
 B 5 -62.5 227.5 -57.5 232.5 {name=ibias dir=in}
+B 5 -62.5 247.5 -57.5 252.5 {name=pd dir=in}
 T {vdd} -35 -35 0 0 0.15 0.15 {}
 T {vss} -35 -15 0 0 0.15 0.15 {}
 T {v3} -35 5 0 0 0.15 0.15 {}
@@ -56,5 +58,6 @@ T {vrefn} -35 185 0 0 0.15 0.15 {}
 T {park} -35 205 0 0 0.15 0.15 {}
 T {out} 5 -5 0 0 0.15 0.15 {}
 T {ibias} -35 225 0 0 0.15 0.15 {}
+T {pd} -35 245 0 0 0.15 0.15 {}
 T {@symname} -30 -55 0 0 0.2 0.2 {}
 T {@name} 20 -55 0 0 0.2 0.2 {}

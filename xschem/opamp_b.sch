@@ -10,6 +10,7 @@ C {devices/ipin.sym} -600 -340 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -600 -310 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -600 -280 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -600 -250 0 0 {name=p6 lab=ibias}
+C {devices/ipin.sym} -600 -220 0 0 {name=p7 lab=pd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M0
 W=5.34
 L=2
@@ -499,3 +500,117 @@ C {devices/lab_pin.sym} 3020 170 0 1 {name=l103 sig_type=std_logic lab=nstart}
 C {devices/lab_pin.sym} 2980 200 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 200 0 1 {name=l105 sig_type=std_logic lab=vdd}
 T {vbn and pb hold each other off from a cold start without it} 3170 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=MPD1
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -270 0 1 {name=l200 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 3620 -330 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l202 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3620 -300 0 1 {name=l203 sig_type=std_logic lab=vdd}
+T {power-down inverter} 3730 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MPD2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -30 0 1 {name=l204 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 3620 30 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l206 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3620 0 0 1 {name=l207 sig_type=std_logic lab=vss}
+T {power-down inverter} 3730 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -300 0 0 {name=MPD3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -270 0 1 {name=l208 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 4220 -330 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4180 -300 0 0 {name=l210 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 4220 -300 0 1 {name=l211 sig_type=std_logic lab=vdd}
+T {holds XMP off while powered down, since gp floats once the mirrors stop} 4330 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=MPD4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 -270 0 1 {name=l212 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 4820 -330 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4780 -300 0 0 {name=l214 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 4820 -300 0 1 {name=l215 sig_type=std_logic lab=vdd}
+T {holds XMCP off, gp and vbp at vdd} 4930 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=MPD5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -30 0 1 {name=l216 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 4220 30 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l218 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 4220 0 0 1 {name=l219 sig_type=std_logic lab=vss}
+T {holds XMN off while powered down} 4330 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=MPD6
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 -30 0 1 {name=l220 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 4820 30 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4780 0 0 0 {name=l222 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 4820 0 0 1 {name=l223 sig_type=std_logic lab=vss}
+T {takes the start-up trickle, so the cascodes and XMCN stay off} 4930 -20 0 0 0.2 0.2 {}

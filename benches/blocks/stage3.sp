@@ -34,7 +34,7 @@ xint1 vdd 0 vin dac1s vcm vrefn1s v1 ib1 integrator1
 xint2 vdd 0 v1 vin dac1cs dac2s vcm vrefn2s v2 ib2 integrator2
 
 * integrator 3 under test, each port through a sense source; integrator 4 loads v3
-xint3 vdd 0 v2p v1p vinp dac2c3p dac1c3p dac3p vcm vrefn3p 0 v3 ib3 integrator3
+xint3 vdd 0 v2p v1p vinp dac2c3p dac1c3p dac3p vcm vrefn3p 0 v3 ib3 pd integrator3
 vsense_v2 v2 v2p 0
 vsense_v1 v1 v1p 0
 vsense_vin vin vinp 0
@@ -42,7 +42,7 @@ vsense_dac2c dac2c3s dac2c3p 0
 vsense_dac1c dac1c3s dac1c3p 0
 vsense_dac3 dac3s dac3p 0
 vsense_roff vrefn3s vrefn3p 0
-xint4 vdd 0 v3 v2 v1 vin dac3c4s dac2c4s dac1c4s dac4s vcm vrefn4s 0 v4 ib4 integrator4
+xint4 vdd 0 v3 v2 v1 vin dac3c4s dac2c4s dac1c4s dac4s vcm vrefn4s 0 v4 ib4 pd integrator4
 iout 0 v3 dc 0 ac 1
 iport 0 dac3s dc 0 ac 0
 

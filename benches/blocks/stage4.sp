@@ -34,8 +34,8 @@ xint1 vdd 0 vin dac1s vcm vrefn1s v1 ib1 integrator1
 xint2 vdd 0 v1 vin dac1cs dac2s vcm vrefn2s v2 ib2 integrator2
 
 * integrator 4 under test, each port through a sense source, fed by integrator 3
-xint3 vdd 0 v2 v1 vin dac2c3s dac1c3s dac3s vcm vrefn3s 0 v3 ib3 integrator3
-xint4 vdd 0 v3p v2p v1p vinp dac3c4p dac2c4p dac1c4p dac4p vcm vrefn4p 0 v4 ib4 integrator4
+xint3 vdd 0 v2 v1 vin dac2c3s dac1c3s dac3s vcm vrefn3s 0 v3 ib3 pd integrator3
+xint4 vdd 0 v3p v2p v1p vinp dac3c4p dac2c4p dac1c4p dac4p vcm vrefn4p 0 v4 ib4 pd integrator4
 vsense_v3 v3 v3p 0
 vsense_v2 v2 v2p 0
 vsense_v1 v1 v1p 0
