@@ -89,16 +89,18 @@ def test_power_window_without_points_fails(tmp_path):
         converter.power_mw(tmp_path, 1, 2)
 
 
-def write_codes4(path, codes, ready, weight=4229):
-    """As write_codes for adc4: ready beside valid, a 20-bit code."""
+def write_codes4(path, codes, ready, weight=4229, silent=(), shift=0.0):
+    """As write_codes for adc4: ready beside valid, a 20-bit code. valid stays low in the periods
+    listed in silent, and every period from the first silent one on starts shift periods later."""
     step = converter.PERIOD / 40
     rows = []
     for index, (code, level) in enumerate(zip(codes, ready)):
         word = round(code * 4096) & 0xFFFFF
         bits = [word >> bit & 1 for bit in range(20)] + [weight >> bit & 1 for bit in range(14)]
+        late = shift if silent and index >= min(silent) else 0.0
         for point in range(40):
-            time = (index + 1) * converter.PERIOD + point * step
-            valid = VDD if 5 <= point < 15 else 0.0
+            time = (index + 1 + late) * converter.PERIOD + point * step
+            valid = VDD if 5 <= point < 15 and index not in silent else 0.0
             rows.append([time, valid, VDD * level, *(VDD * bit for bit in bits)])
     names = ["time", "v(valid)", "v(ready)", *(f"v(code{bit})" for bit in range(20)), *(f"v(w{bit})" for bit in range(14))]
     lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
@@ -118,3 +120,16 @@ def test_adc4_codes_read_as_adc_fail(tmp_path):
     write_codes4(tmp_path / "codes.txt", [1, 2], [1, 1])
     with pytest.raises(converter.RunFailed):
         converter.codes(tmp_path, VDD)
+
+
+def test_adc4_codes_may_pause_for_whole_periods(tmp_path):
+    write_codes4(tmp_path / "codes.txt", [1, 2, 3, 3, 3, 1, 2], [1] * 7, silent=(2, 3, 4))
+    codes, times = converter.codes(tmp_path, VDD, top=converter.ADC4)
+    assert codes.tolist() == [1, 2, 1, 2]
+    assert np.allclose(np.diff(times), converter.PERIOD * np.array([1, 4, 1]))
+
+
+def test_adc4_codes_off_the_period_after_a_pause_fail(tmp_path):
+    write_codes4(tmp_path / "codes.txt", [1, 2, 3, 3, 1, 2], [1] * 6, silent=(2, 3), shift=0.25)
+    with pytest.raises(converter.RunFailed, match="not once a period"):
+        converter.codes(tmp_path, VDD, top=converter.ADC4)
