@@ -262,13 +262,15 @@ crossings of the specification's ranges (`doc/crossings.rst`).
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and
-in CI and is not part of this repository. Two configurations hold the specification:
+in CI and is not part of this repository. Four configurations are signed off, the first three
+holding the specification and the last the fourth-order mode:
 
 | Configuration | Kind | Contents |
 |---|---|---|
 | `signoff/adc.toml` | models | every row of the converter: on transistors at the four corners of `signoff/adc.limits.toml`, on the model with its block runs at the same corners, and the logic's testbenches and flow |
 | `signoff/integrator1.toml` | analog | the drawn first integrator alone: DRC (KLayout and Magic), LVS, extraction and the row of `signoff/integrator1.limits.toml` |
 | `signoff/strongarm.toml` | analog | the drawn StrongARM latch alone: DRC, LVS, extraction and its own row (decision at 1 mV through the code buffer, `benches/strongarm_alone.sp`) at the four corners of the lock |
+| `signoff/adc4.toml` | models | the fourth-order mode's own rows (none of them locked): the model over level and tone at the four corners, pair B's loops and parked current at the four corners, DC, power, the mode change and the swing of pair B on transistors at tt, and the Icarus testbench of its logic |
 
 The `.limits.toml` files are committed copies of the locked limits. Only a run whose last line
 is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in
@@ -288,11 +290,11 @@ Planted faults, each a patch applied to a copy of the project:
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: opamp, opamp1, integrator1, integrator2, strongarm, ladder, dac_driver, bias, rc_timer |
+| xschem | leaf cells: opamp, opamp1, opamp_b, integrator1 to integrator4, strongarm, ladder, dac_driver, bias, bias_b, rc_timer, chopper |
 | layout | Magic scripts of integrator1 and strongarm, the device rows and wiring procedures they share (`draw.tcl`), and the KLayout renderer of their pictures |
-| spice | levels above the cells: quantizer, modulator, converter (logic through d_cosim) |
+| spice | levels above the cells: quantizer, timer, modulator, converter adc (logic through d_cosim), modulator4 and adc4 |
 | rtl | conversion logic of adc and adc4 in SystemVerilog from shared modules (pair A's loops, timer control, combiners), their Icarus testbenches and d_cosim wrappers |
-| model | real-number model of the modulator and its logic testbench (Verilator), their runner, the discrete-time cascade and the choice of a1, a2 and the combiner |
+| model | real-number model of both pairs and its logic testbench (Verilator), their runner, the discrete-time cascade and the choice of a1, a2 and the combiner, the fourth-order proof on the period map and the order-4 combiner's bit-true reference |
 | benches | ngspice decks, the crossing search, the block runs of the model with their decks in benches/blocks, and the command benches |
 | measure | sinc2-weighted average, FFT SNDR, block-parameter extraction, stage-1 static error, comparator trip points, datasheet plots |
 | flow | the OpenROAD flow of the logic for sky130hd, its per-corner timing and its report |
