@@ -67,29 +67,22 @@ wrdata step.txt v(vin) v(v1) v(dac1s) v(vrefn1s) v(xint1.vg) v(vcm) i(vsense_rin
 alter vstep dc = 0
 set wr_singlescale
 
-* Loop gain from two shunt injections, in two bands. Above 1 MHz the servo capacitors drop
-* to 1 uF: at 1 F their admittance reaches 6e9 S at 1 GHz beside port conductances of 1e-5 S
-* and less, and the port injection's response above about 50 MHz was rounding noise. At 1 uF
-* the ports still reach their drivers through less than 0.2 Ohm. The upper band starts one
-* grid step above 1 MHz.
+* Loop gain from two shunt injections from 1 MHz to 1 GHz, around the crossing, with the
+* servo capacitors at 1 uF. At 1 F their admittance reaches 6e9 S at 1 GHz beside port
+* conductances of 1e-5 S and less, and the port injection's response was rounding noise,
+* above about 50 MHz and, in stage 4, from 20 Hz on. At 1 uF the ports still reach their
+* drivers through less than 0.2 Ohm. Below 1 MHz the loop gain is far above 0 dB and
+* nothing reads it; the dc gain comes from the input run.
 set band_out = v1 band_ground = xint1.vg band_port = dac1s
-set band_start = 1 band_stop = 1meg
-source $ROOT/benches/loop_band.ngs
-source $ROOT/benches/return_ratio.ngs
-wrdata loop.txt gdb
 alter csv1 1u
 alter csv2 1u
 alter csv3 1u
 alter csv4 1u
 alter csv5 1u
-set band_start = 1.0592537252meg band_stop = 1g
+set band_start = 1meg band_stop = 1g
 source $ROOT/benches/loop_band.ngs
 source $ROOT/benches/return_ratio.ngs
-set appendwrite
-unset wr_vecnames
 wrdata loop.txt gdb
-unset appendwrite
-set wr_vecnames
 alter csv1 1
 alter csv2 1
 alter csv3 1

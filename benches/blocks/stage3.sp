@@ -96,16 +96,13 @@ wrdata step.txt v(v2) v(v1) v(vin) v(dac2c3s) v(dac1c3s) v(dac3s) v(vrefn3s) v(x
 alter vstep dc = 0
 set wr_singlescale
 
-* Loop gain from two shunt injections, in two bands. Above 1 MHz the servo capacitors drop
-* to 1 uF: at 1 F their admittance reaches 6e9 S at 1 GHz beside port conductances of 1e-5 S
-* and less, and the port injection's response above about 50 MHz was rounding noise. At 1 uF
-* the ports still reach their drivers through less than 0.2 Ohm. The upper band starts one
-* grid step above 1 MHz.
+* Loop gain from two shunt injections from 1 MHz to 1 GHz, around the crossing, with the
+* servo capacitors at 1 uF. At 1 F their admittance reaches 6e9 S at 1 GHz beside port
+* conductances of 1e-5 S and less, and the port injection's response was rounding noise,
+* above about 50 MHz and, in stage 4, from 20 Hz on. At 1 uF the ports still reach their
+* drivers through less than 0.2 Ohm. Below 1 MHz the loop gain is far above 0 dB and
+* nothing reads it; the dc gain comes from the input run.
 set band_out = v3 band_ground = xint3.vg band_port = dac3s
-set band_start = 1 band_stop = 1meg
-source $ROOT/benches/loop_band.ngs
-source $ROOT/benches/return_ratio.ngs
-wrdata loop.txt gdb
 alter csv1 1u
 alter csv2 1u
 alter csv3 1u
@@ -120,14 +117,10 @@ alter csv11 1u
 alter csv12 1u
 alter csv13 1u
 alter csv14 1u
-set band_start = 1.0592537252meg band_stop = 1g
+set band_start = 1meg band_stop = 1g
 source $ROOT/benches/loop_band.ngs
 source $ROOT/benches/return_ratio.ngs
-set appendwrite
-unset wr_vecnames
 wrdata loop.txt gdb
-unset appendwrite
-set wr_vecnames
 alter csv1 1
 alter csv2 1
 alter csv3 1
@@ -167,6 +160,8 @@ ac lin 1 1k 1k
 wrdata capacitor.txt v(v3) v(xint3.vg) i(vsense_v2) i(vsense_v1) i(vsense_vin) i(vsense_dac2c) i(vsense_dac1c) i(vsense_dac3) i(vsense_roff)
 
 * both ends of the output range, three points each
+* Source stepping alone failed at the low end at ss_cold, so gmin stepping comes back first.
+option gminsteps=10
 dc vsense_v2 -1.5 -1.3 0.1
 wrdata low.txt v(v3)
 dc vsense_v2 1.3 1.5 0.1

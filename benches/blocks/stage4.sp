@@ -98,32 +98,13 @@ wrdata step.txt v(v3) v(v2) v(v1) v(vin) v(dac3c4s) v(dac2c4s) v(dac1c4s) v(dac4
 alter vstep dc = 0
 set wr_singlescale
 
-* Loop gain from two shunt injections, in two bands. Above 1 MHz the servo capacitors drop
-* to 1 uF: at 1 F their admittance reaches 6e9 S at 1 GHz beside port conductances of 1e-5 S
-* and less, and the port injection's response above about 50 MHz was rounding noise. At 1 uF
-* the ports still reach their drivers through less than 0.2 Ohm. The upper band starts one
-* grid step above 1 MHz. In this deck the lower band runs at 1 mF, because at 1 F a change of
-* 1e-4 in the capacitors moved the loop gain between 20 Hz and 40 kHz by up to 20 dB at tt and
-* took it through 0 dB seven times.
+* Loop gain from two shunt injections from 1 MHz to 1 GHz, around the crossing, with the
+* servo capacitors at 1 uF. At 1 F their admittance reaches 6e9 S at 1 GHz beside port
+* conductances of 1e-5 S and less, and the port injection's response was rounding noise,
+* above about 50 MHz and, in stage 4, from 20 Hz on. At 1 uF the ports still reach their
+* drivers through less than 0.2 Ohm. Below 1 MHz the loop gain is far above 0 dB and
+* nothing reads it; the dc gain comes from the input run.
 set band_out = v4 band_ground = xint4.vg band_port = dac4s
-alter csv1 1m
-alter csv2 1m
-alter csv3 1m
-alter csv4 1m
-alter csv5 1m
-alter csv6 1m
-alter csv7 1m
-alter csv8 1m
-alter csv9 1m
-alter csv10 1m
-alter csv11 1m
-alter csv12 1m
-alter csv13 1m
-alter csv14 1m
-set band_start = 1 band_stop = 1meg
-source $ROOT/benches/loop_band.ngs
-source $ROOT/benches/return_ratio.ngs
-wrdata loop.txt gdb
 alter csv1 1u
 alter csv2 1u
 alter csv3 1u
@@ -138,14 +119,10 @@ alter csv11 1u
 alter csv12 1u
 alter csv13 1u
 alter csv14 1u
-set band_start = 1.0592537252meg band_stop = 1g
+set band_start = 1meg band_stop = 1g
 source $ROOT/benches/loop_band.ngs
 source $ROOT/benches/return_ratio.ngs
-set appendwrite
-unset wr_vecnames
 wrdata loop.txt gdb
-unset appendwrite
-set wr_vecnames
 alter csv1 1
 alter csv2 1
 alter csv3 1
@@ -186,6 +163,8 @@ ac lin 1 1k 1k
 wrdata capacitor.txt v(v4) v(xint4.vg) i(vsense_v3) i(vsense_v2) i(vsense_v1) i(vsense_vin) i(vsense_dac3c) i(vsense_dac2c) i(vsense_dac1c) i(vsense_dac4) i(vsense_roff)
 
 * both ends of the output range, three points each
+* Source stepping alone failed at the low end at ss_cold, so gmin stepping comes back first.
+option gminsteps=10
 dc vsense_v3 -1.5 -1.3 0.1
 wrdata low.txt v(v4)
 dc vsense_v3 1.3 1.5 0.1
