@@ -202,11 +202,13 @@ with pd as the logic does. The latch clock of pair B passes a gate on park as we
 ==============================================  ========  ========  ========  ========
 Figure                                          tt        ss_hot    ss_cold   ff_cold
 ==============================================  ========  ========  ========  ========
-Current parked, supply and dac rails (uA)       4.15      3.40      3.72      5.24
-Power running, supply and dac rails (mW)        0.335     0.297     0.223     0.454
-Supply current running (uA)                     169.4     151.1     118.3     200.2
+Current parked, supply and dac rails (uA)       2.71      2.16      2.24      3.54
+Power running, supply and dac rails (mW)        0.343     0.267     0.223     0.458
+Supply current running (uA)                     169.4     151.1     118.3     200.3
 ==============================================  ========  ========  ========  ========
 
-Of the parked current, 3.0 uA at tt comes from vrefp through the resistors that join the dac
-outputs, the pair-A nodes and vrefn at each floating virtual ground. The running power is judged
+Of the parked current at tt, 1.14 uA comes from vrefp and 0.82 uA returns to vrefn through the
+resistors that join the dac outputs, the pair-A nodes and vrefn at each parked virtual ground,
+and 0.74 uA comes from the supply. The parked current after running lies within 0.02 uA of the
+current from power-up at every corner. The running power is judged
 at tt only.
