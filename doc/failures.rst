@@ -557,3 +557,11 @@ Pair B drew current after order 4 fell
    pair B down only from power-up, where those gates start at 0 V, and read 4.15 uA. opamp_b
    now has a pd input that holds gp and vbp at vdd and gn and vbn at vss, and the deck powers
    pair B down a second time after it has run: 2.70 uA from power-up and 2.71 uA after running.
+
+Pair B's output-range sweeps did not converge
+   The block runs of stages 3 and 4 swept a port into each output limit, as those of stages 1
+   and 2 do. At ss_cold the operating point failed at the first low point of stage 3 and at
+   1.4 V of stage 4's high sweep, with source stepping and with gmin stepping, and a sweep
+   stepped out from the linear region took over ten minutes on one side. Where the sweeps did
+   converge, the outputs of opamp_b sat within 0.34 mV of ground and 0.5 mV of the supply. The
+   model now clips pair B at the rails, and the decks no longer sweep.

@@ -159,13 +159,6 @@ alter lsv9 1e6
 ac lin 1 1k 1k
 wrdata capacitor.txt v(v3) v(xint3.vg) i(vsense_v2) i(vsense_v1) i(vsense_vin) i(vsense_dac2c) i(vsense_dac1c) i(vsense_dac3) i(vsense_roff)
 
-* both ends of the output range, three points each
-* Source stepping alone failed at the low end at ss_cold, so gmin stepping comes back first.
-option gminsteps=10
-dc vsense_v2 -1.5 -1.3 0.1
-wrdata low.txt v(v3)
-dc vsense_v2 1.3 1.5 0.1
-wrdata high.txt v(v3)
 rusage all
 .endc
 .end

@@ -162,13 +162,6 @@ alter lsv14 1e6
 ac lin 1 1k 1k
 wrdata capacitor.txt v(v4) v(xint4.vg) i(vsense_v3) i(vsense_v2) i(vsense_v1) i(vsense_vin) i(vsense_dac3c) i(vsense_dac2c) i(vsense_dac1c) i(vsense_dac4) i(vsense_roff)
 
-* both ends of the output range, three points each
-* Source stepping alone failed at the low end at ss_cold, so gmin stepping comes back first.
-option gminsteps=10
-dc vsense_v3 -1.5 -1.3 0.1
-wrdata low.txt v(v4)
-dc vsense_v3 1.3 1.5 0.1
-wrdata high.txt v(v4)
 rusage all
 .endc
 .end
