@@ -432,6 +432,49 @@ The logic's figure uses OpenSTA's default switching activity, since no activity 
 and is likely high. The modulator draws 0.715, 0.546 and 1.111 mW at ss_hot, ss_cold and
 ff_cold. The power row of the specification (at most 3.0 mW at tt) is judged on the modulator.
 
+Fourth-order mode
+-----------------
+
+adc4 (``spice/adc4.spice``) holds the modulator of adc unchanged as pair A and cascades pair B,
+integrators 3 and 4 on the lower-power amplifier opamp_b with quantizers 3 and 4 on quantizer
+2's taps, on it (``spice/modulator4.spice``). Integrator 3 takes quantizer 2's error, and
+integrator 4 takes integrator 3's. The logic (``rtl/adc4_logic.sv``, ``doc/adc4_logic.rst``)
+combines the four codes in fixed point with 12 fractional bits, and its design calculation is
+``doc/fourth_order.rst``. Its ports are those of adc with these changes:
+
+==============  =========  ====================================================================
+Port            Direction  Function
+==============  =========  ====================================================================
+order4          input      1 selects the fourth-order code, 0 pair A's second-order code with
+                           pair B powered down and parked
+code0..code19   output     y, signed two's complement with 12 fractional bits
+ready           output     high once the timer's first average has loaded w, in both orders
+==============  =========  ====================================================================
+
+ready rises 8191 clock periods (333 us) after reset release, the start-up time to full
+accuracy. Before it the codes carry the reset weight, 23 to 33 % off at the R C extremes. In
+order 4, valid also waits for pair B to return to its range after reset or a mode change, at
+most 32 samples after pair B's power-up. In order 2 pair B draws 2.71 uA at tt.
+
+=========================================================  ==========  ======  ======  =======  =======  ==============
+Figure                                                     Limit       tt      ss_hot  ss_cold  ff_cold  Source
+=========================================================  ==========  ======  ======  =======  =======  ==============
+Peak SNDR, order 4, lowest of three tones (dB)             72          @S4tt@   @S4sh@   @S4sc@    @S4fc@    model
+DC code error at half scale, order 4 (%FS)                 1.5         0.156                             transistors
+DC code, model against transistors, order 4 (%FS)          0.5         0.040                             both
+Power, order 4, modulator (mW)                                         1.218                             transistors
+Power, order 2, modulator (mW)                                         0.892                             transistors
+Pair B's power in the running converter (mW)               0.35        0.321                             transistors
+Pair B's current powered down (uA)                         10          2.71    2.16    2.24     3.54     schematic
+First valid code after order 4 rises again (samples)       32          7.82                              transistors
+=========================================================  ==========  ======  ======  =======  =======  ==============
+
+The limits are the project's own for the fourth-order mode (``signoff/adc4.toml``), and the
+runs are ``signoff sim signoff/adc4.toml BENCH --corner C``: benches model4, dc4 and
+pair_b_off. The transistor rows of adc4 have run at tt only. Pair B's resistors from vin lower
+the input resistance of adc4 below adc's (the proof's network gives about 65 kOhm at tt and
+55 kOhm at ff_cold, not measured on the schematic).
+
 Layout
 ------
 

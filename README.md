@@ -222,6 +222,75 @@ specification's ranges in `doc/crossings.rst`, the review findings and the runs 
 in `doc/design_review.rst`, the amplifier operating points in `doc/operating_point.rst`, and
 each design failure met with its cause and fix in `doc/failures.rst`.
 
+### Fourth-order mode (adc4)
+
+adc4 (`spice/adc4.spice`) holds the modulator of adc unchanged as pair A and cascades a second
+swing-suppression pair on it, pair B: integrators 3 and 4 (`xschem/integrator3.sch`,
+`xschem/integrator4.sch`, on the lower-power amplifier opamp_b), quantizers 3 and 4 on quantizer
+2's taps, four more DAC drivers and a bias cell with a power-down input, bias_b, which also
+parks pair B (`spice/modulator4.spice`). Integrator 3 takes quantizer 2's error from v2 and a
+complementary DAC2 copy, with feed-forwards from v1, the DAC1 copy and vin that remove what
+else the mean of v2 holds; integrator 4 does the same for integrator 3. The logic
+(`rtl/adc4_logic.sv`, `doc/adc4_logic.rst`) runs pair A exactly as adc does and adds pair B's
+loops and the order-4 combiner in fixed point, whose design calculation is
+`doc/fourth_order.rst` (`make fourth-order`, on the period map with ideal amplifiers). order4
+selects the mode.
+
+| Mode | Top level | Order | Peak SNDR, worst corner | Power at tt | Ports beyond adc's |
+|---|---|---|---|---|---|
+| adc | `spice/adc.spice` | 2 | 56.60 dB at ss_hot (model, row sndr_peak) | 0.898 mW (transistors, bench dc) | none |
+| adc4, order4 = 0 | `spice/adc4.spice` | 2, pair B parked | not run; the logic's order-2 code is adc's bit for bit, and pair B's resistors load vin, v1 and v2 | 0.892 mW (transistors, bench dc4); pair B 2.71 uA parked (schematic, bench pair_b_off) | order4 in, ready out, code widened to 20 bits |
+| adc4, order4 = 1 | `spice/adc4.spice` | 4 | @S4WORST@ (model, row sndr4_peak) | 1.218 mW, pair B 0.321 mW (transistors, bench dc4) | as above |
+
+In both orders weight_ready (port ready) rises when the timer's first average has loaded w,
+8191 clock periods (about 333 us) after reset release; the codes before it carry the reset
+weight, 23 to 33 % off at the R C extremes.
+
+The rows of `signoff/adc4.toml`, none of them locked, come from `signoff sim
+signoff/adc4.toml BENCH --corner C` on the sources of this commit. The model rows run the
+model with pair B around adc4's logic on block runs of both pairs at the same corner; the
+transistor rows simulate every block as its schematic except integrator1, extracted, with the
+logic in d_cosim. The transistor rows of adc4 are run at tt only so far (`signoff/pending`).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| Peak SNDR in 192 kHz, order 4, lowest of three tones (dB) | at least 72 (76 stretch at tt) | @S4tt@ | @S4sh@ | @S4sc@ | @S4fc@ | model4 | model |
+| Averaged DC code error at plus and minus half scale, order 4 (%FS) | at most 1.5 | 0.156 | | | | dc4 | transistors |
+| Margin from pair B's return after reset to the first averaged sample (samples) | at least 2 | 9.44 | | | | dc4 | transistors |
+| Averaged DC code, model against transistors, order 4 (%FS) | at most 0.5 | 0.040 | | | | dc4 | model and transistors |
+| Pair B's power in the running converter, order 4 less order 2 (mW) | at most 0.35 | 0.321 | | | | dc4 | transistors |
+| First valid code after order 4 rises again (samples) | at most 32 | 7.82 | | | | dc4 | transistors |
+| Largest code excursion from the ideal DC code, order 4 and after the mode change (codes) | at most 8 | 5.40 | | | | dc4 | transistors |
+| Integrator-3 swing at -3 dBFS, 186 kHz, order 4 (V) | at most 0.3 | 0.160 | | | | swing4 | transistors |
+| Integrator-4 swing at -3 dBFS, 186 kHz, order 4 (V) | at most 0.3 | 0.136 | | | | swing4 | transistors |
+| Integrator-3 amplifier UGB in its loop (MHz) | at least 45 | 64.4 | 53.3 | 52.7 | 79.5 | integrator3_loop | schematic |
+| Integrator-3 phase margin (deg) | at least 50 | 59.7 | 57.6 | 72.7 | 59.8 | integrator3_loop | schematic |
+| Amplifier 3 DC gain (dB) | at least 60 | 67.7 | 67.4 | 67.2 | 67.8 | integrator3_loop | schematic |
+| Integrator-4 amplifier UGB in its loop (MHz) | at least 35 | 55.1 | 45.4 | 40.8 | 69.2 | integrator4_loop | schematic |
+| Integrator-4 phase margin (deg) | at least 50 | 69.6 | 68.7 | 87.7 | 67.8 | integrator4_loop | schematic |
+| Amplifier 4 DC gain (dB) | at least 60 | 69.7 | 69.4 | 69.3 | 69.8 | integrator4_loop | schematic |
+| Pair B's current powered down, from power-up and after running (uA) | at most 10 | 2.71 | 2.16 | 2.24 | 3.54 | pair_b_off | schematic |
+| Pair B's power with its integrators parked at vcm (mW) | at most 0.35 at tt | 0.343 | 0.267 | 0.223 | 0.458 | pair_b_off | schematic |
+| Failed checks and unknown outputs of adc4's logic testbench | 0 | 0 of 356,654, 0 | | | | logic4_test | RTL |
+
+The two dc4 records at tt (plus half scale with order 4 falling after the averaged codes and
+rising again 20 samples later, and minus half scale) took 1316 and 930 s of ngspice CPU time
+for 302,253 and 201,427 transient iterations and 68,518 and 45,924 time points, for 30.8 and
+21.4 us; a 16 us second-order record takes about 250 s. In order 2 after the mode change the
+converter drew 0.892 mW, and 1.218 mW in order 4. After reset, pair B stays outside
+vcm +/- 0.3 V until 6.2 us (38 samples) after release, while pair A leaves the overload that
+it holds in reset, and code_valid rises 33.8 samples after release; the averaged window
+opens 9.4 samples after pair B's return. After the mode change back to order 4,
+pair B is in range 0.2 us after its power-up and the first valid code comes 7.8 samples after
+order 4 rises. The model's peak lies at 0 dBFS at tt and at -4 to 0 dBFS at ff_cold, where
+pair B's swing is largest. The swing run took 603 s of ngspice CPU time for 16.1 us.
+
+The design calculation of `doc/fourth_order.rst` (period map with ideal amplifiers, not a
+sign-off figure) gives a peak SQNR of 85.0, 80.1, 81.4 and 86.7 dB at tt, ss_hot, ss_cold and
+ff_cold with w exact, and 78.5, 76.6, 77.2 and 78.5 dB with 30 uV rms of input noise in the
+band. Its review cases, the e1 and e2 leaks at the R C extremes and the mode change are tabled
+there.
+
 ## Use
 
 ```
