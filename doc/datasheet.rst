@@ -459,7 +459,7 @@ most 32 samples after pair B's power-up. In order 2 pair B draws 2.71 uA at tt.
 =========================================================  ==========  ======  ======  =======  =======  ==============
 Figure                                                     Limit       tt      ss_hot  ss_cold  ff_cold  Source
 =========================================================  ==========  ======  ======  =======  =======  ==============
-Peak SNDR, order 4, lowest of three tones (dB)             72          @S4tt@   @S4sh@   @S4sc@    @S4fc@    model
+Peak SNDR, order 4, lowest of three tones (dB)             72          78.66   73.33   74.09    75.86    model
 DC code error at half scale, order 4 (%FS)                 1.5         0.156                             transistors
 DC code, model against transistors, order 4 (%FS)          0.5         0.040                             both
 Power, order 4, modulator (mW)                                         1.218                             transistors

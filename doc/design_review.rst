@@ -390,7 +390,7 @@ covering run does not exist yet, the row says so and the item stands in ``signof
      - ``doc/fourth_order.rst`` (rounding rows); ``make rtl4-test`` and bench model4, both
        bit-true against ``model/combiner4.py``.
    * - 47
-     - With the latch trips of mismatch, |e2| reaches about 1.0 code, where the first bound
+     - With the latch trips of mismatch, e2 reaches about 1.0 code in size, where the first bound
        came from ideal thresholds.
      - pair B overloads under mismatch
      - The proof's records carry latch trips of 5.4 mV sigma (79.4 dB at ss_hot) with

@@ -240,7 +240,7 @@ selects the mode.
 |---|---|---|---|---|---|
 | adc | `spice/adc.spice` | 2 | 56.60 dB at ss_hot (model, row sndr_peak) | 0.898 mW (transistors, bench dc) | none |
 | adc4, order4 = 0 | `spice/adc4.spice` | 2, pair B parked | not run; the logic's order-2 code is adc's bit for bit, and pair B's resistors load vin, v1 and v2 | 0.892 mW (transistors, bench dc4); pair B 2.71 uA parked (schematic, bench pair_b_off) | order4 in, ready out, code widened to 20 bits |
-| adc4, order4 = 1 | `spice/adc4.spice` | 4 | @S4WORST@ (model, row sndr4_peak) | 1.218 mW, pair B 0.321 mW (transistors, bench dc4) | as above |
+| adc4, order4 = 1 | `spice/adc4.spice` | 4 | 73.33 dB at ss_hot (model, row sndr4_peak) | 1.218 mW, pair B 0.321 mW (transistors, bench dc4) | as above |
 
 In both orders weight_ready (port ready) rises when the timer's first average has loaded w,
 8191 clock periods (about 333 us) after reset release; the codes before it carry the reset
@@ -254,7 +254,7 @@ logic in d_cosim. The transistor rows of adc4 are run at tt only so far (`signof
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR in 192 kHz, order 4, lowest of three tones (dB) | at least 72 (76 stretch at tt) | @S4tt@ | @S4sh@ | @S4sc@ | @S4fc@ | model4 | model |
+| Peak SNDR in 192 kHz, order 4, lowest of three tones (dB) | at least 72 (76 stretch at tt) | 78.66 | 73.33 | 74.09 | 75.86 | model4 | model |
 | Averaged DC code error at plus and minus half scale, order 4 (%FS) | at most 1.5 | 0.156 | | | | dc4 | transistors |
 | Margin from pair B's return after reset to the first averaged sample (samples) | at least 2 | 9.44 | | | | dc4 | transistors |
 | Averaged DC code, model against transistors, order 4 (%FS) | at most 0.5 | 0.040 | | | | dc4 | model and transistors |
@@ -282,8 +282,11 @@ vcm +/- 0.3 V until 6.2 us (38 samples) after release, while pair A leaves the o
 it holds in reset, and code_valid rises 33.8 samples after release; the averaged window
 opens 9.4 samples after pair B's return. After the mode change back to order 4,
 pair B is in range 0.2 us after its power-up and the first valid code comes 7.8 samples after
-order 4 rises. The model's peak lies at 0 dBFS at tt and at -4 to 0 dBFS at ff_cold, where
-pair B's swing is largest. The swing run took 603 s of ngspice CPU time for 16.1 us.
+order 4 rises. The model's peak lies at 0 dBFS for every tone at tt, ss_hot and ss_cold and
+at -4 to 0 dBFS at ff_cold, where pair B's swing is largest; its three seeds at each peak agree
+within 0.37 dB. The model with pair B ran about 7,100 valid codes a second on one thread, with
+four such runs and a transistor record on the machine, after 416 to 454 s of ngspice CPU time
+for the block runs of both pairs. The swing run took 603 s of ngspice CPU time for 16.1 us.
 
 The design calculation of `doc/fourth_order.rst` (period map with ideal amplifiers, not a
 sign-off figure) gives a peak SQNR of 85.0, 80.1, 81.4 and 86.7 dB at tt, ss_hot, ss_cold and
