@@ -274,7 +274,7 @@ logic in d_cosim. The transistor rows of adc4 are run at tt only so far (`signof
 | Failed checks and unknown outputs of adc4's logic testbench | 0 | 0 of 356,654, 0 | | | | logic4_test | RTL |
 
 The two dc4 records at tt (plus half scale with order 4 falling after the averaged codes and
-rising again 20 samples later, and minus half scale) took 1316 and 930 s of ngspice CPU time
+rising again 20 samples later, and minus half scale) took 1275 and 875 s of ngspice CPU time
 for 302,253 and 201,427 transient iterations and 68,518 and 45,924 time points, for 30.8 and
 21.4 us; a 16 us second-order record takes about 250 s. In order 2 after the mode change the
 converter drew 0.892 mW, and 1.218 mW in order 4. After reset, pair B stays outside
