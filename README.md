@@ -334,7 +334,7 @@ crossings of the specification's ranges (`doc/crossings.rst`).
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and
-in CI and is not part of this repository. Four configurations are signed off, the first three
+in CI and is not part of this repository. Five configurations are signed off, the first four
 holding the specification and the last the fourth-order mode:
 
 | Configuration | Kind | Contents |
@@ -342,6 +342,7 @@ holding the specification and the last the fourth-order mode:
 | `signoff/adc.toml` | models | every row of the converter: on transistors at the four corners of `signoff/adc.limits.toml`, on the model with its block runs at the same corners, and the logic's testbenches and flow |
 | `signoff/integrator1.toml` | analog | the drawn first integrator alone: DRC (KLayout and Magic), LVS, extraction and the row of `signoff/integrator1.limits.toml` |
 | `signoff/strongarm.toml` | analog | the drawn StrongARM latch alone: DRC, LVS, extraction and its own row (decision at 1 mV through the code buffer, `benches/strongarm_alone.sp`) at the four corners of the lock |
+| `signoff/rc_timer.toml` | analog | the drawn replica timer alone: DRC, LVS, extraction and its own row (charge time against its R C, `benches/rc_timer_alone.sp`) at the four corners of the lock |
 | `signoff/adc4.toml` | models | the fourth-order mode's own rows (none of them locked): the model over level and tone at the four corners, pair B's loops and parked current at the four corners, DC, power, the mode change and the swing of pair B on transistors at tt, and the Icarus testbench of its logic |
 
 The `.limits.toml` files are committed copies of the locked limits. Only a run whose last line
