@@ -63,7 +63,8 @@ new deck), and the mismatch row (c), run on the sources before the dac_driver's 
 was resized. The rows marked (d) come from `signoff sim` runs after the timer, the drawn
 replica and its calibration (N0 = 52.71, A1 = 0.9685) landed, with the peak taken on records of
 524,288 codes whose three seeds also draw the sine's phase and the start state; the rows marked
-(e) from `signoff sim signoff/adc.toml mismatch --samples 30` on the same sources. The logic rows
+(e) from the bench mismatch (30 samples) of the clean-clone `.ci/run` of commit 17e4398, on
+the present block decks. The logic rows
 come from runs on the logic before N0 moved from 50.05 to 52.71, which changes one constant;
 the clean-clone `.ci/run` of commit 2f2f3a3 then gave setup slack 0.674 and 2.031 ns and hold
 slack 0.351 and 0.155 ns. The rows marked (f) come from that CI run.
@@ -74,8 +75,8 @@ slack 0.351 and 0.155 ns. The rows marked (f) come from that CI run.
 | Weight against w_ref of the running first loop (%) (d) | within 1 | -0.22 | +0.34 | -0.21 | -0.27 | model | model |
 | Same, plain combiner, printed beside (dB) (d) | | 59.02 | 49.53 | 51.38 | 52.25 | model | model |
 | DC code error under mismatch, worst of 30 samples (%FS) (e) | at most 1.5 | 0.488 | | | | mismatch | model, offset and ratios from block runs at tt_mm |
-| SNDR under mismatch at 63.8 kHz, 0 dBFS, worst of 30 samples (dB) (e) | at least 57 | 58.29 | | | | mismatch | model, block runs at tt_mm |
-| Weight against the sample's own w_ref under mismatch, worst of 30 samples (%) (e) | within 1 | +1.96, missed (28 of 30 hold) | | | | mismatch | model, block runs at tt_mm |
+| SNDR under mismatch at 63.8 kHz, 0 dBFS, worst of 30 samples (dB) (e) | at least 57 | 58.22 | | | | mismatch | model, block runs at tt_mm |
+| Weight against the sample's own w_ref under mismatch, worst of 30 samples (%) (e) | within 1 | -1.16, missed (29 of 30 hold) | | | | mismatch | model, block runs at tt_mm |
 | Averaged DC code, model against transistors (%FS) (f) | at most 0.5 | 0.034 | 0.034 | 0.033 | 0.034 | dc | model and transistors |
 | DC code error at half scale (%FS) (f) | at most 1.5 | 0.156 | 0.156 | 0.257 | 0.122 | dc | transistors |
 | Power, supply and DAC rails, each rail's magnitude, logic not included (mW) (f) | at most 3.0 at tt | 0.898 | 0.738 | 0.569 | 1.140 | dc | transistors |
@@ -192,8 +193,11 @@ Under mismatch (bench mismatch, 30 samples at tt_mm, `--samples 30`), each sampl
 give its stage-1 offset and ratios, its six quantizer latches' and two timer latches' trips,
 and its replica ratio (the replica alone with the kit's mismatch on and off, within 0.17 % of
 nominal). The model's DC error is at most 0.488 %FS (sample 21), the SNDR at 63.8 kHz and
-0 dBFS at least 58.29 dB (sample 7), and w against the sample's own w_ref spreads 0.57 % sigma,
-with 2 of 30 samples outside 1 % (+1.96 % in sample 11, -1.23 % in sample 10, `signoff/pending`).
+0 dBFS at least 58.22 dB (sample 7), and w against the sample's own w_ref spreads 0.42 % sigma,
+with 1 of 30 samples outside 1 % (-1.16 % in sample 10, `signoff/pending`). In the first recorded
+attempt sample 11 read +1.96 % from a false ugb1 of 814 MHz, a stage-1 loop gain solved with
+rounding noise above 50 MHz, which the loop decks now avoid and the block runs refuse; it reads
++0.22 %.
 
 ![SNDR against level](doc/sndr_level.png)
 
