@@ -55,6 +55,9 @@ valid           output     high for one clock period while code holds a new samp
 w0..w13         output     w, unsigned with 12 fractional bits, for monitoring
 ==============  =========  ====================================================================
 
+The ideal transfer, with the nominal 1 kOhm source, is y = 1.5 + 1.07 (vin - vcm) / 0.3 V, so
+the 0.8 Vpp full scale spans 2.853 codes. The DC rows are judged against it.
+
 The first valid code comes four samples after reset release, when the modulator has left the
 overload that it holds in reset. w holds its reset value, 1 / A1 to 12 fractional bits
 (1.0325), until the first average of 32 timer runs ends, about 2060 samples after reset
@@ -495,6 +498,6 @@ own groups, each group in its own tap ring. Its DRC, LVS and extraction are chec
 ``signoff/strongarm.toml``, whose row (the decision at 1 mV through the code buffer) the drawn
 latch does not yet meet. Its channel wiring adds 12 to 18 fF on dp, dn, op and on, and the
 extracted latch decides in 21.9 ns at tt against 8.4 ns on its schematic, so the converter
-keeps the schematic latch (see ``signoff/pending``).
+keeps the schematic latch, and fails with the drawn one (see ``signoff/pending``).
 
 .. image:: strongarm_layout.png

@@ -354,7 +354,9 @@ covering run does not exist yet, the row says so and the item stands in ``signof
      - not covered yet.
    * - 42
      - The drawn StrongARM decides in 21.9 ns at tt against 8.4 ns on the schematic, because
-       of 12 to 18 fF of channel wiring on its inner nodes.
+       of 12 to 18 fF of channel wiring on its inner nodes. In the converter it decides after
+       the logic reads the quantizers and late in the replica timer, so w is wrong and peak
+       SNDR fails.
      - the drawn latch cannot be used
      - A compact hand-placed core, then the converter on the extracted latch.
      - not covered yet. Row strongarm_delay_drawn stands in ``signoff/pending``.

@@ -106,7 +106,7 @@ integrator alone runs on a fixed 10 uA bias, where the bias cell gives 7.6 uA at
 loop gain falls only about 8 dB a decade near the crossing, so it reads 86.1 MHz there, and
 48.9 MHz on 7.6 uA, as the 47.4 MHz of the loop bench. The DC error is the worse of plus and minus half scale, from the
 sinc2-weighted average of 64 codes after 16 settling samples, against the ideal transfer with
-the nominal 1 kOhm source. Each whole-converter transient starts from a 1 us supply ramp with
+the nominal 1 kOhm source (datasheet, after the Ports table). Each whole-converter transient starts from a 1 us supply ramp with
 every node at 0 V and releases reset at 1.8 us; the first valid code comes four samples after
 release, since code_valid waits for the modulator to leave the overload it holds in reset, and
 the weight word stays at its reset value (0.992) through both transients. The model's averages differ from the transistors' by 0.00094 codes, a step of w in one code at an end of the sinc2 window (weight 1/1056), or not at all (ff_cold): the two records run different idle patterns, and the average resolves no finer. At tt the two 16 us transients took 250.2 and 247.8 s of ngspice CPU time for 111,697 and 109,138 transient iterations and 27,679 and 27,257 time points, with other runs on the machine; the times follow the machine's load and the counts do not.
@@ -132,7 +132,10 @@ block runs of the model read C1 4.3 % above the drawn 3.224 pF at tt, so the mod
 
 The latch is drawn in Magic too (`layout/strongarm.tcl`, 107.7 x 26.2 um,
 `doc/strongarm_layout.png`) and passes DRC and LVS in `signoff/strongarm.toml`, but the drawn
-cell is too slow, so the converter's benches keep simulating its schematic. Its channel wiring
+cell is too slow, so the converter's benches keep simulating its schematic. The drawn latch
+must not be used in the converter. There it decides after the logic reads the quantizers, and
+in the replica timer it decides periods late or, at ss_cold, not at all, so w is wrong and the
+converter fails its peak SNDR row. Its channel wiring
 adds 12 to 18 fF on dp, dn, op and on. The figures below come from `signoff sim` runs of this
 commit's layout with the cell's layout key set in `signoff/adc.toml` for the run (not
 committed), against the schematic figures of the table above:
@@ -151,7 +154,7 @@ extracted latches in every quantizer and timer, `dc` at tt gave an error of 0.25
 error of 0.430 %FS (0.199 with the schematic latch, because the model's trip points come from
 block runs of the slower latch) and 0.891 mW. Its two transients took 225.9 and 227.3 s of CPU
 time for 110,420 and 107,400 iterations and 28,294 and 27,447 time points, about the counts of
-the schematic runs, so the extracted latches do not slow the converter's transients.
+the schematic runs, so the extracted latches do not lengthen the simulation.
 
 ### Model
 
