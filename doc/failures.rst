@@ -403,10 +403,9 @@ Drawn latch three times slower
    apart, it still carries 12 to 18 fF of wiring on dp, dn, op and on, and the decision at 1 mV
    takes 21.9 ns at tt against 8.4 ns on the schematic (bench strongarm_alone). Not fixed: the
    row of metal3 stubs to a shared channel is too long for this cell, which needs local wiring.
-   In the converter the extracted quantizer settles in 30.3 ns at tt and 42.2 ns at ss_hot
-   (quantizer_settle), after the logic registers the codes at T/8, 20.3 ns after the sample
-   clock rises, and in the replica timer the latch decides late, so w is wrong and the peak
-   SNDR row fails. The dc run at tt with extracted latches still held, because the DAC and the
+   In the converter the extracted quantizer settles (quantizer_settle, README's latch table)
+   after the logic registers the codes at T/8, 20.3 ns after the sample clock rises, and in the
+   replica timer the latch decides late, so w is wrong and the peak SNDR row fails. The dc run at tt with extracted latches still held, because the DAC and the
    output take the same late code. The converter keeps the schematic latch.
 
 Stronger tail breaks the high taps
