@@ -27,7 +27,9 @@ def main():
         folder = where["folder"] / name
         text = converter.deck(where, f"pwl(0 0 {converter.RAMP:g} {vin:g})", stop, saved=(V2,),
                               title=f"whole converter at {name} half scale")
-        cpu.append(converter.simulate(folder, text))
+        # a record takes about 4 CPU-minutes alone and ran past 20 minutes of wall time beside
+        # adc4 in CI; the bench's own limit in signoff/adc.toml is 120 minutes for both records
+        cpu.append(converter.simulate(folder, text, minutes=50))
         codes, times, weights = converter.codes(folder, where["vdd"], weight=True)
         if len(codes) < sinc2.SETTLE + sinc2.COUNT:
             raise converter.RunFailed(f"{name}: {len(codes)} codes, {sinc2.SETTLE + sinc2.COUNT} needed")

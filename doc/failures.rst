@@ -464,6 +464,13 @@ Command benches that left out the timer's new cells
    and sine_second benches still listed the cells of the earlier timer, and signoff supplies
    only the cells a command bench lists. Both now list chopper and sky130_fd_sc_hd__inv_2.
 
+dc records stopped at 20 minutes in CI
+   Beside adc4 in a clean-clone CI run, each whole-converter record of the dc bench ran past
+   the 20 minutes of wall time that its ngspice run allowed, at every corner, though the tt
+   plus record takes 3.6 minutes alone with the same environment. The bench's limit in
+   signoff/adc.toml had been raised to 120 minutes, but the record's own limit of 20 minutes
+   still stopped it. Each record now has 50 minutes, within the bench's 120.
+
 Fourth-order mode
 -----------------
 

@@ -311,8 +311,10 @@ make test    # the same build, pytest, then signoff run on every configuration i
 On an 8-core design machine `make sim` took 8 minutes 41 s of wall time once built, with a
 whole CI run beside it, most of it the block runs (the timer's with the logic in d_cosim), and
 `make test` about 40 minutes before adc4 was added. With adc4 the clean-clone `.ci/run` of
-commit 17e4398 took 69 minutes and failed on time-outs of adc's dc and model benches, since
-raised; no CI run has passed on the raised time-outs yet. Neither needs more than about 2 GB of
+commit 17e4398 took 69 minutes and failed on time-outs of adc's dc and model benches. With
+the benches' limits raised, the clean-clone run of commit fb20460 passed in 75 minutes, and
+that of 9f20e3f failed again in 76 minutes because each dc record still stopped at its own
+20-minute limit (`doc/failures.rst`), now 50 minutes. Neither needs more than about 2 GB of
 memory (each ngspice run holds 150 to 600 MB, and make test runs up to eight at once), and
 build/ grows to about 1 GB, of which the Python packages take 220 MB. The transistor sines are
 targets of their own: `make sim-transistors` converts the same kind of sine through the whole
